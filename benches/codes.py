@@ -1,0 +1,68 @@
+"""Code sequences of the whole and tone testbenches, and the parameters their decks read.
+
+Line i of a code file is the code of frame i + 1 after reset, because the logic loads each code at
+the start of the frame that follows its arrival.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from inucap import dsm
+
+SEED = 1
+
+# whole: mid-scale through calibration, two open-loop frames for the time constant, then a DC step
+WHOLE_FRAMES = 64
+WHOLE_TAU_CODES = {11: 135, 12: 120}
+WHOLE_LOW, WHOLE_HIGH = -0.125, 0.125
+WHOLE_STEP_FROM = 37
+
+# tone: -1 dBFS, two periods in 77 frames, running from reset on
+TONE_LEVEL_DBFS = -1.0
+TONE_RECORD_FRAMES = 77
+TONE_PERIODS = 2
+TONE_FRAMES = 112
+
+
+def whole_codes():
+    signal = np.where(np.arange(WHOLE_FRAMES) < WHOLE_STEP_FROM, WHOLE_LOW, WHOLE_HIGH)
+    signal[:13] = 0.0
+    codes = dsm.modulate(signal, SEED)
+    for index, code in WHOLE_TAU_CODES.items():
+        codes[index] = code
+    step = (WHOLE_HIGH - WHOLE_LOW) * dsm.MID_CODE
+    return codes, {"whole_code_step": step}
+
+
+def tone_codes():
+    frequency = TONE_PERIODS * dsm.SAMPLE_RATE / TONE_RECORD_FRAMES
+    amplitude = 10 ** (TONE_LEVEL_DBFS / 20)
+    signal = amplitude * np.sin(2 * math.pi * frequency * np.arange(TONE_FRAMES) / dsm.SAMPLE_RATE)
+    codes = dsm.modulate(signal, SEED)
+    return codes, {"tone_hz": frequency, "tone_amplitude": amplitude, "tone_record_frames": TONE_RECORD_FRAMES}
+
+
+def write(name, codes, parameters, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    dsm.write_readmemh(codes, folder / f"{name}.hex")
+    lines = [f"* parameters of the {name} testbench, written by benches/codes.py"]
+    lines += [f".param {key} = {value:.12g}" for key, value in parameters.items()]
+    (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the code files of the whole and tone testbenches")
+    parser.add_argument("folder", type=Path)
+    args = parser.parse_args(argv)
+    for name, make in (("whole", whole_codes), ("tone", tone_codes)):
+        codes, parameters = make()
+        write(name, codes, parameters, args.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+`timescale 1ns / 1ps
+
+// the logic as the whole and tone testbenches run it in d_cosim, with the clock and code source of the testbench
+module inucap_cosim (
+    input  logic        rst_n,
+    input  logic        cmp_out,
+    output logic [7:0]  dac_p,
+    output logic [7:0]  dac_n,
+    output logic        chop,
+    output logic        och_a,
+    output logic        och_b,
+    output logic        sum_reset,
+    output logic        va_reset,
+    output logic        cal_en,
+    output logic        ramp_en,
+    output logic        int_reset,
+    output logic [3:0]  bank,
+    output logic        cmp_clk,
+    output logic        cal_done
+);
+
+    // mclk runs here, not in the analog deck, so that ngspice need not stop at each of its edges
+    localparam realtime MCLK_HALF = 1000.0 / 49.92 / 2;
+    logic       mclk = 1'b0;
+    always #(MCLK_HALF) mclk = ~mclk;
+
+    logic [7:0] codes [0:4095];
+    logic [7:0] code;
+    int         index;
+    string      path;
+
+    initial begin
+        if (!$value$plusargs("codes%s", path)) $fatal(1, "no code file: give +codes<path>");
+        $readmemh(path, codes);
+        if ($isunknown(codes[0])) $fatal(1, "code file %s is empty or unreadable", path);
+        index = 0;
+        code = codes[0];
+    end
+
+    inucap_logic logic_core (.*);
+
+    // one code a frame, presented half an mclk after the frame's first edge
+    always @(negedge mclk)
+        if (!rst_n) begin
+            index <= 0;
+            code <= codes[0];
+        end else if (logic_core.count == 7'd0) begin
+            index <= index + 1;
+            code <= codes[index + 1];
+        end
+
+endmodule

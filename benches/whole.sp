@@ -1,0 +1,106 @@
+* whole: supply ramp, reset, calibration, time constant, closed-loop step and power
+
+.options klu
+
+.include ../spice/inucap_core.spice
+.include classd_loop.spice
+.include ../build/codes/whole.spice
+
+.param tm = {1 / 49.92e6}
+.param tf = {65 * tm}
+.param edge = 0.3n
+.param ramp_end = 1u
+.param t_rst = 6u
+
+* frame k of the logic starts at chop crossing k; its code is line k - 1 of the code file
+* each step average starts 16 frames after the loop closes or the code steps, when it has settled to 0.1 %
+.param frame_tau = 12
+.param frame_loop = 14
+.param frame_low = 30
+.param frame_high = 54
+.param frames_avg = 8
+.param t_stop = {t_rst + (frame_high + frames_avg + 0.5) * tf}
+.csparam tm = {tm}
+.csparam tf = {tf}
+.csparam ramp_end = {ramp_end}
+.csparam t_rst = {t_rst}
+.csparam t_stop = {t_stop}
+.csparam frame_tau = {frame_tau}
+.csparam frame_low = {frame_low}
+.csparam frame_high = {frame_high}
+.csparam frames_avg = {frames_avg}
+.csparam whole_code_step = {whole_code_step}
+
+.include closed_loop.spice
+* the logic answers 3 ns after its clock, longer than the largest time step, because Icarus cannot go back in time
+.model logic d_cosim delay = 3n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
+
+* class-D loop of the testbench, idle until the time constant has been measured
+ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + edge} 1)
+xloop vint_p vint_n outp outn loop_en_src dac classd_loop
+
+* observation
+bcm_spk cm_spk 0 v = (v(outp) + v(outn)) / 2
+bspk spk 0 v = v(outp) - v(outn)
+bdemod demod 0 v = (v(xcore.va_p) - v(xcore.va_n)) * (v(xcore.boch_a) - v(xcore.boch_b)) / {vdd}
+bvint vint 0 v = v(vint_p) - v(vint_n)
+* start-up error: positive while any common mode is off
+bstart start_err 0 v = max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02),
++ max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1))
+bsum_dev sum_dev 0 v = max(abs(v(xcore.sum_p) - v(xcore.vcm)), abs(v(xcore.sum_n) - v(xcore.vcm)))
+bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd)) + 20u * v(avdd)
+
+.control
+save cm_spk spk demod vint start_err sum_dev power cal_done xcore.bchop
+tran 2n $&t_stop uic
+
+* start-up: the last moment between the end of the ramp and reset release at which a common mode was off
+let late = (v(start_err) gt 0) * (time ge ramp_end) * (time le t_rst)
+let startup_us = (vecmax(late * time) - ramp_end) * 1e6
+if startup_us < 0
+  let startup_us = 0
+end
+
+meas tran t_done when v(cal_done) = 0.9 rise = 1
+let cal_time_us = (t_done - t_rst) * 1e6
+
+* time constant: integrator slope against the demodulated V_A inside one frame
+meas tran t_tau when v(xcore.bchop) = 0.9 cross = $&frame_tau
+let tau_from = t_tau + 3 * tm
+let tau_to = t_tau + 63 * tm
+meas tran va_tau avg v(demod) from = $&tau_from to = $&tau_to
+meas tran vint_start find v(vint) at = $&tau_from
+meas tran vint_stop find v(vint) at = $&tau_to
+let tau_us = abs(va_tau) * (tau_to - tau_from) / abs(vint_stop - vint_start) * 1e6
+let tau_error_pct = (tau_us / 2 - 1) * 100
+
+* closed-loop step over whole frames, so the PWM ripple averages out
+meas tran t_low when v(xcore.bchop) = 0.9 cross = $&frame_low
+meas tran t_high when v(xcore.bchop) = 0.9 cross = $&frame_high
+let low_to = t_low + frames_avg * tf
+let high_to = t_high + frames_avg * tf
+meas tran spk_low avg v(spk) from = $&t_low to = $&low_to
+meas tran spk_high avg v(spk) from = $&t_high to = $&high_to
+let step_gain_error_db = 20 * log10((spk_high - spk_low) / (whole_code_step * 2 * 1.8 / 128))
+
+meas tran power_avg avg v(power) from = $&t_low to = $&low_to
+let power_mw = power_avg * 1e3
+
+* void runs
+meas tran cm_max max v(cm_spk) from = $&t_rst to = $&high_to
+meas tran cm_min min v(cm_spk) from = $&t_rst to = $&high_to
+meas tran sum_dev_max max v(sum_dev) from = $&t_rst to = $&high_to
+let cm_move_mv = 1000 * max(abs(cm_max - 1.8), abs(cm_min - 1.8))
+let sum_dev_mv = 1000 * sum_dev_max
+print cm_move_mv sum_dev_mv tau_us spk_low spk_high
+if cm_move_mv > 50
+  echo "Error: void run, the speaker common mode moved by more than 50 mV after reset"
+end
+if sum_dev_mv > 100
+  echo "Error: void run, a summing node left the common-mode tap by more than 0.1 V"
+end
+
+print startup_us cal_time_us tau_error_pct step_gain_error_db power_mw
+.endc
+
+.end

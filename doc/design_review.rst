@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second reading of the plan against the
+specification followed. Each entry below is a failing case that held for the plan, with the fix
+that the design carries and the bench or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit spreads R x C from 0.72 (ff_cold) to 1.35 (ss_hot) of typical. Fifteen steps of 1.4 pF
+       could not reach 2.00 us at ff_cold (-9.9 %), and a plain search truncates, so its error is a
+       whole step.
+     - blocking
+     - C_int of 28.8 pF plus a 4-bit bank of 1.8 pF steps on MIM plates of 20 um or more, R_in at
+       least 1 um wide, and a threshold half a step beyond the target so that the search rounds.
+     - whole.tau_error_pct at every corner; the crossed corners outside CI
+   * - R2
+     - With the comparator clocked at count 1, the next step's reset and bank bit had already moved
+       vint, so every decision read low and the search ended at code 0.
+     - blocking
+     - The comparator is clocked on the falling MCLK edge inside count 0. The integrator reset
+       starts at count 2 and the bank update at count 3, after the comparator clock has fallen.
+     - whole.cal_time_us and whole.tau_error_pct; the ordering checks of the logic testbench
+   * - R3
+     - V_A and the summing node resting together at 0 V is a stable state, and after reset only
+       the pseudo-resistors hold the summing node while a ringing LC moves it by 0.5 V.
+     - blocking
+     - While rst_n is low the summing nodes are tied to the 0.9 V tap. The bench starts the LC at
+       its operating point, and a run is void when the speaker common mode moves by more than
+       50 mV or a summing node leaves the tap by more than 0.1 V.
+     - whole.startup_us and the void checks of the whole bench
+   * - R4
+     - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise through the 5 V
+       feedback chopper reads low or NaN.
+     - blocking
+     - The noise bench drops the kit's noise of every 5 V device and injects 4kT gds from its
+       operating point instead, prints every device's contribution and fails on a negative one.
+       The speaker inputs sit near 3.3 V, so the NMOS halves of the feedback chopper are off.
+     - the noise bench; the switch and capacitor tests against kT/C
+   * - R5
+     - At a single mid code the DAC units' mismatch reads as offset (218 uV at 3 sigma), and the
+       integrator's unchopped offset was left out of the row.
+     - blocking
+     - The offset is the input that nulls the integrator's mean slope between the complementary
+       codes 127 and 128. The integrator's input devices are about 1200 um2.
+     - offset.residual_uv, 30 seeds at tt
+   * - R6
+     - A full-scale 20 kHz tone, the shaped quantization noise and the CCCA offset add up to more
+       than the 2.4 Vpp first planned for V_A.
+     - serious
+     - V_A swings 0.2 to 1.55 V per side at ss_cold, the bench modulator's out-of-band gain is 2.0,
+       and the datasheet states the clipping frequency.
+     - the tone bench, which prints the peak of V_A
+   * - R7
+     - 70 dB of gain and a 12 ns settling time constant spent most of the gain row's margin.
+     - serious
+     - Settling time constant of 8 ns or less and DC gain of 76 dB or more at ss_hot, and at most
+       10 fF across C_F in the layout.
+     - gain.chopped_db; the amplifier's DC gain and unity-gain frequency from the stability bench
+   * - R8
+     - Real 49.92 MHz edges in every bench put sign-off at 3.4 CPU-hours.
+     - serious
+     - The gain, offset, noise and stability benches drive frame-rate controls from sources with
+       real edges, without MCLK or d_cosim.
+     - the CI time recorded in the README
+   * - R9
+     - The class-D loop of the bench as first planned had about -75 degrees of margin.
+     - blocking
+     - The dual-loop scheme of the LC-suppression paper, with the outer crossover near 200 kHz.
+     - the loop analysis in the design notes; whole.step_gain_error_db and tone.gain_error_db
+   * - R10
+     - The calibration tap's source resistance sits in series with R_in only during calibration,
+       so a 7 kOhm tap leaves the time constant 12.6 % short.
+     - serious
+     - The divider ratio is set with the divider loaded by the calibration resistors, and the
+       divider is enabled only during calibration.
+     - whole.tau_error_pct at every corner
+   * - HV
+     - The speaker swings from about 0.2 to 3.4 V, which no 1.8 V switch can pass or block.
+     - blocking
+     - The feedback chopper is two pairs of transmission gates of nfet_g5v0d10v5 and
+       pfet_g5v0d10v5, driven from PVDD through a level shifter.
+     - the whole and tone benches at full speaker swing
+   * - S1
+     - Held in reset, the CCCA runs open loop, so 2 mV of its own offset rails V_A, C_F stores that
+       voltage and it stays railed for milliseconds after calibration.
+     - serious
+     - A switch shorts V_A+ to V_A- during reset and opens one frame after the summing-node
+       switches.
+     - the logic testbench (release order); the whole bench
+   * - S2
+     - At ss_cold a 1.8 V transmission gate near mid-supply barely conducts (32 kOhm at 0.9 V in
+       simulation), so the output chopper's resistance would follow the signal.
+     - serious
+     - Every switch whose channel sits near mid-supply is an nfet_g5v0d10v5 driven from PVDD
+       (610 Ohm at 0.9 V, ss_cold). The output chopper and the blanking sit at the integrator's
+       virtual grounds, where the switch resistance does not follow the signal.
+     - the gain and whole benches at every corner

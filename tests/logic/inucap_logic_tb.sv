@@ -1,0 +1,117 @@
+`timescale 1ns / 1ps
+
+module inucap_logic_tb;
+
+    localparam real MCLK_PERIOD = 1000.0 / 49.92;
+
+    logic       mclk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [7:0] code = 8'd128;
+    logic       cmp_out = 1'b0;
+    logic [7:0] dac_p, dac_n;
+    logic       chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, cmp_clk, cal_done;
+    logic [3:0] bank;
+
+    inucap_logic dut (.*);
+
+    always #(MCLK_PERIOD / 2) mclk = ~mclk;
+
+    int failures = 0;
+    int target;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0t ns: %s", $time, what);
+    endtask
+
+    // comparator stand-in: the threshold lies half a step above the target code, so codes up to it read short
+    logic ramp_seen;
+    always @(posedge ramp_en) ramp_seen = 1'b1;
+    always @(posedge cmp_clk) begin
+        if (!ramp_seen) fail("comparator clocked with no ramp before it");
+        if (ramp_en) fail("comparator clocked while the ramp runs");
+        if (int_reset) fail("comparator clocked while the integrator is reset");
+        ramp_seen = 1'b0;
+        #2 cmp_out = bank <= target;
+    end
+
+    // nothing may move the integrator from the ramp's end until the decision is read
+    logic deciding;
+    always @(posedge cmp_clk) deciding = 1'b1;
+    always @(negedge cmp_clk) deciding = 1'b0;
+    always @(bank) if (deciding) fail("bank changed before the decision");
+    always @(posedge int_reset) if (deciding) fail("integrator reset before the decision");
+
+    // vint settles for 90 ns with the input open before the comparator clock
+    realtime ramp_end;
+    always @(negedge ramp_en) ramp_end = $realtime;
+    always @(posedge cmp_clk)
+        if ($realtime - ramp_end < 90.0) fail("comparator clock less than 90 ns after the ramp");
+
+    // output chopper
+    always @(posedge mclk) begin
+        #1;
+        if (och_a && och_b) fail("both output chopper phases closed");
+        if ((och_a || och_b) && !cal_done) fail("output chopper closed during calibration");
+        if ((och_a || och_b) && (ramp_en || int_reset)) fail("output chopper closed with a calibration switch");
+        if (dac_n !== ~dac_p) fail("dac_n is not the complement of dac_p");
+    end
+
+    // frame timing: chop, dac and blank move together
+    int edges_since_chop;
+    logic chop_last;
+    logic chop_seen;
+    always @(posedge mclk) begin
+        #1;
+        if (chop !== chop_last) begin
+            if (chop_seen && edges_since_chop != 65) fail($sformatf("chop toggled after %0d mclk periods", edges_since_chop));
+            if (och_a || och_b) fail("integrator input closed in the blanking period");
+            if (dac_p !== (chop ? ~code : code)) fail("dac bits not loaded with the chop edge");
+            edges_since_chop = 0;
+        end
+        edges_since_chop++;
+        chop_seen = chop_seen || chop !== chop_last;
+        chop_last = chop;
+    end
+
+    task automatic calibrate(input int wanted);
+        realtime start;
+        target = wanted;
+        rst_n = 1'b0;
+        chop_seen = 1'b0;
+        repeat (3) @(posedge mclk);
+        #3;
+        if (!sum_reset || !va_reset) fail("amplifier resets not asserted in reset");
+        if ({och_a, och_b, ramp_en, cmp_clk, cal_done} !== 5'b0) fail("control outputs not idle in reset");
+        if ($isunknown({dac_p, dac_n, chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, bank, cmp_clk, cal_done}))
+            fail($sformatf("unknown output in reset: %b %b %b %b", dac_p, bank, {chop, och_a, och_b, sum_reset, va_reset}, {cal_en, ramp_en, int_reset, cmp_clk, cal_done}));
+        rst_n = 1'b1;
+        start = $realtime;
+        edges_since_chop = 0;
+        wait (cal_done);
+        if ($realtime - start > 20000.0) fail($sformatf("calibration took %0.1f us", ($realtime - start) / 1000.0));
+        if (bank != wanted) fail($sformatf("bank %0d for target %0d", bank, wanted));
+        if (sum_reset || va_reset) fail("amplifier resets still asserted after calibration");
+        repeat (2 * 65) @(posedge mclk);
+        if (!och_a && !och_b) fail("output chopper idle after calibration");
+        if (cal_en || ramp_en || int_reset) fail("calibration switches left on");
+    endtask
+
+    // va_reset is released after sum_reset
+    always @(negedge va_reset) if (sum_reset) fail("V_A short opened before the summing nodes");
+
+    initial begin
+        chop_last = 1'b0;
+        edges_since_chop = 0;
+        ramp_seen = 1'b0;
+        deciding = 1'b0;
+        ramp_end = 0;
+        for (int wanted = 0; wanted < 16; wanted++) begin
+            code = 8'(37 * wanted + 11);
+            calibrate(wanted);
+        end
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,116 @@
+import os
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from inucap import noise
+
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def kit_header():
+    return f".lib {KIT} tt\n.temp 27\n"
+
+
+def switch_and_capacitor(tmp_path, model, gate, inject):
+    """Integrated output noise of one switch into 1 pF, in V^2, at the level the noise bench holds it."""
+    devices = [noise.Device("xs.xm1", f"sky130_fd_pr__{model}", "out", "in")]
+    body = textwrap.dedent(f"""\
+        .subckt sw a b g bulk
+        xm1 b g a bulk sky130_fd_pr__{model} w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+        .ends
+        vin in 0 dc {0.9 if model.startswith('nfet') else 3.3} ac 1
+        vg g 0 {gate}
+        vb bulk 0 {0 if model.startswith('nfet') else 3.6}
+        xs in out g bulk sw
+        c1 out 0 1p
+        """)
+    op = noise.run(noise.deck(0, kit_header(), [], body, f"op\nprint @{devices[0].spice_name}[gds]"), tmp_path / "op.sp")
+    conductances = {name[1:].split("[")[0]: value for name, value in noise.read_values(op).items() if name.startswith("@")}
+    extra = noise.injectors(devices, conductances) if inject else ""
+    control = "set sqrnoise\nnoise v(out) vin dec 20 1 1e12 1\nsetplot noise2\nprint all > totals.txt"
+    noise.run(noise.deck(0, kit_header(), [], body + extra, control), tmp_path / "noise.sp")
+    totals = noise.device_totals(noise.read_values((tmp_path / "totals.txt").read_text()), "onoise_total")
+    if inject:
+        totals.pop(devices[0].spice_name)
+    return sum(totals.values())
+
+
+def kt_over_c(celsius=27.0, capacitance=1e-12):
+    return noise.BOLTZMANN * (celsius + 273.15) / capacitance
+
+
+def test_injected_switch_noise_gives_kt_over_c(tmp_path):
+    total = switch_and_capacitor(tmp_path, "nfet_g5v0d10v5", 3.6, inject=True)
+    assert total == pytest.approx(kt_over_c(), rel=0.1)
+
+
+def test_injected_pmos_switch_gives_kt_over_c(tmp_path):
+    total = switch_and_capacitor(tmp_path, "pfet_g5v0d10v5", 0.0, inject=True)
+    assert total == pytest.approx(kt_over_c(), rel=0.1)
+
+
+@pytest.mark.xfail(reason="the kit's fully-on pfet_g5v0d10v5 gives 16 % less than kT/C at tt, so the noise bench injects 4kT gds for it too")
+def test_pmos_switch_model_noise_gives_kt_over_c(tmp_path):
+    total = switch_and_capacitor(tmp_path, "pfet_g5v0d10v5", 0.0, inject=False)
+    assert total == pytest.approx(kt_over_c(), rel=0.1)
+
+
+def test_device_totals_drop_the_mechanisms():
+    values = noise.read_values(textwrap.dedent("""\
+        inoise_total = 3.0
+        inoise_total.m.xa.msky130_fd_pr__nfet_01v8 = 2.0
+        inoise_total.m.xa.msky130_fd_pr__nfet_01v8.id = 1.5
+        inoise_total.m.xa.msky130_fd_pr__nfet_01v8.1overf = 0.5
+        inoise_total_r1 = 1.0
+        inoise_total_r1_thermal = 1.0
+        """))
+    assert noise.device_totals(values) == {"m.xa.msky130_fd_pr__nfet_01v8": 2.0, "r1": 1.0}
+
+
+def test_garbled_value_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.read_values("inoise_total_r1 = 1.0e-3x\n")
+
+
+def test_chopped_weights_fold_white_noise_to_its_own_density():
+    band = 2 * noise.AUDIO_HZ[1]
+    bands = [{"a": band}] * len(noise.band_weights())
+    powers = noise.combine({"a": 0.0}, bands, lambda name: True)
+    assert powers["a"] == pytest.approx(noise.AUDIO_HZ[1], rel=1e-9)
+
+
+def test_unchopped_source_takes_the_audio_band_only():
+    bands = [{"a": 5.0}] * len(noise.band_weights())
+    powers = noise.combine({"a": 1.0}, bands, lambda name: False)
+    assert powers["a"] == 1.0
+
+
+def test_band_count_mismatch_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.combine({"a": 1.0}, [{"a": 1.0}], lambda name: True)
+
+
+def test_hv_devices_follow_the_hierarchy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(textwrap.dedent("""\
+        .subckt leaf a b g
+        XM1 a g b 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 ad='int((nf+1)/2) * W/nf * 0.29'
+        XM2 a g b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1
+        .ends
+        .subckt top p q
+        x1 p inner q leaf
+        x2 inner q p leaf
+        .ends
+        """))
+    found = noise.hv_devices(noise.read_subcircuits(netlist), "top", "xcore", ["n1", "n2"])
+    assert [(device.path, device.drain, device.source) for device in found] == [
+        ("xcore.x1.xm1", "n1", "xcore.inner"), ("xcore.x2.xm1", "xcore.inner", "n2")]
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt top p q\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.hv_devices(noise.read_subcircuits(netlist), "top", "xcore", ["n1"])
