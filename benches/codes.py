@@ -1,7 +1,7 @@
 """Code sequences of the whole and tone testbenches, and the parameters their decks read.
 
-Line i of a code file is the code of frame i + 1 after reset, because the logic loads each code at
-the start of the frame that follows its arrival.
+Line i of a code file is the code of frame i after reset, because the logic loads each code at the
+start of the frame that follows its arrival. Line 0 stands during reset only.
 """
 
 import argparse
@@ -15,11 +15,13 @@ from inucap import dsm
 
 SEED = 1
 
-# whole: mid-scale through calibration, two open-loop frames for the time constant, then a DC step
-WHOLE_FRAMES = 64
-WHOLE_TAU_CODES = {11: 135, 12: 120}
-WHOLE_LOW, WHOLE_HIGH = -0.125, 0.125
-WHOLE_STEP_FROM = 37
+# whole: mid-scale through calibration, two open-loop frames for the time constant, then a step between
+# two steady codes, small enough that the CCCA stays linear while the loop follows it. Steady codes
+# carry no quantization noise, whose mean over a few frames would otherwise blur the step.
+WHOLE_FRAMES = 68
+WHOLE_TAU_CODES = {12: 135, 13: 120}
+WHOLE_LOW_FROM, WHOLE_LOW_CODE = 16, 124
+WHOLE_STEP_FROM, WHOLE_HIGH_CODE = 40, 131
 
 # tone: -1 dBFS, two periods in 77 frames, running from reset on
 TONE_LEVEL_DBFS = -1.0
@@ -29,13 +31,12 @@ TONE_FRAMES = 112
 
 
 def whole_codes():
-    signal = np.where(np.arange(WHOLE_FRAMES) < WHOLE_STEP_FROM, WHOLE_LOW, WHOLE_HIGH)
-    signal[:13] = 0.0
-    codes = dsm.modulate(signal, SEED)
+    codes = dsm.modulate(np.zeros(WHOLE_FRAMES), SEED)
     for index, code in WHOLE_TAU_CODES.items():
         codes[index] = code
-    step = (WHOLE_HIGH - WHOLE_LOW) * dsm.MID_CODE
-    return codes, {"whole_code_step": step}
+    codes[WHOLE_LOW_FROM:WHOLE_STEP_FROM] = WHOLE_LOW_CODE
+    codes[WHOLE_STEP_FROM:] = WHOLE_HIGH_CODE
+    return codes, {"whole_code_step": WHOLE_HIGH_CODE - WHOLE_LOW_CODE}
 
 
 def tone_codes():

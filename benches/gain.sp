@@ -50,22 +50,25 @@ rochb och_b_src och_b 100
 rsum sum_reset_src sum_reset 100
 rva va_reset_src va_reset 100
 
-vdp7 dac_p7_src 0 pulse({vdd * b7} {vdd * (1 - b7)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp6 dac_p6_src 0 pulse({vdd * b6} {vdd * (1 - b6)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp5 dac_p5_src 0 pulse({vdd * b5} {vdd * (1 - b5)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp4 dac_p4_src 0 pulse({vdd * b4} {vdd * (1 - b4)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp3 dac_p3_src 0 pulse({vdd * b3} {vdd * (1 - b3)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp2 dac_p2_src 0 pulse({vdd * b2} {vdd * (1 - b2)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp1 dac_p1_src 0 pulse({vdd * b1} {vdd * (1 - b1)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdp0 dac_p0_src 0 pulse({vdd * b0} {vdd * (1 - b0)} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn7 dac_n7_src 0 pulse({vdd * (1 - b7)} {vdd * b7} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn6 dac_n6_src 0 pulse({vdd * (1 - b6)} {vdd * b6} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn5 dac_n5_src 0 pulse({vdd * (1 - b5)} {vdd * b5} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn4 dac_n4_src 0 pulse({vdd * (1 - b4)} {vdd * b4} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn3 dac_n3_src 0 pulse({vdd * (1 - b3)} {vdd * b3} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn2 dac_n2_src 0 pulse({vdd * (1 - b2)} {vdd * b2} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn1 dac_n1_src 0 pulse({vdd * (1 - b1)} {vdd * b1} {tf} {edge} {edge} {tf - edge} {2 * tf})
-vdn0 dac_n0_src 0 pulse({vdd * (1 - b0)} {vdd * b0} {tf} {edge} {edge} {tf - edge} {2 * tf})
+* the DAC shows mid-scale until V_A is released, as the logic does, and the code from frame 3 on
+vlive live 0 pwl(0 0 {3.5 * tf} 0 {3.5 * tf + edge} 1)
+vphase phase 0 pulse(0 1 {tf} {edge} {edge} {tf - edge} {2 * tf})
+bdp7 dac_p7_src 0 v = {vdd} * (v(phase) + (v(live) * {b7} + (1 - v(live)) * 1) - 2 * v(phase) * (v(live) * {b7} + (1 - v(live)) * 1))
+bdn7 dac_n7_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b7} + (1 - v(live)) * 1) - 2 * v(phase) * (v(live) * {b7} + (1 - v(live)) * 1)))
+bdp6 dac_p6_src 0 v = {vdd} * (v(phase) + (v(live) * {b6} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b6} + (1 - v(live)) * 0))
+bdn6 dac_n6_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b6} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b6} + (1 - v(live)) * 0)))
+bdp5 dac_p5_src 0 v = {vdd} * (v(phase) + (v(live) * {b5} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b5} + (1 - v(live)) * 0))
+bdn5 dac_n5_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b5} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b5} + (1 - v(live)) * 0)))
+bdp4 dac_p4_src 0 v = {vdd} * (v(phase) + (v(live) * {b4} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b4} + (1 - v(live)) * 0))
+bdn4 dac_n4_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b4} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b4} + (1 - v(live)) * 0)))
+bdp3 dac_p3_src 0 v = {vdd} * (v(phase) + (v(live) * {b3} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b3} + (1 - v(live)) * 0))
+bdn3 dac_n3_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b3} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b3} + (1 - v(live)) * 0)))
+bdp2 dac_p2_src 0 v = {vdd} * (v(phase) + (v(live) * {b2} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b2} + (1 - v(live)) * 0))
+bdn2 dac_n2_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b2} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b2} + (1 - v(live)) * 0)))
+bdp1 dac_p1_src 0 v = {vdd} * (v(phase) + (v(live) * {b1} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b1} + (1 - v(live)) * 0))
+bdn1 dac_n1_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b1} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b1} + (1 - v(live)) * 0)))
+bdp0 dac_p0_src 0 v = {vdd} * (v(phase) + (v(live) * {b0} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b0} + (1 - v(live)) * 0))
+bdn0 dac_n0_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b0} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b0} + (1 - v(live)) * 0)))
 rdp7 dac_p7_src dac_p7 100
 rdp6 dac_p6_src dac_p6 100
 rdp5 dac_p5_src dac_p5 100

@@ -39,9 +39,9 @@ module inucap_cosim (
 
     inucap_logic logic_core (.*);
 
-    // one code a frame, presented half an mclk after the frame's first edge
+    // one code a frame, presented half an mclk after the frame's first edge; the count also rests at 0 in reset
     always @(negedge mclk)
-        if (!rst_n) begin
+        if (!logic_core.reset_n) begin
             index <= 0;
             code <= codes[0];
         end else if (logic_core.count == 7'd0) begin

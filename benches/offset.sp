@@ -105,19 +105,21 @@ cvintp vint_p 0 1p
 cvintn vint_n 0 1p
 ccmp cmp_out 0 5f
 
+bvint vint 0 v = v(vint_p) - v(vint_n)
+
 .control
-save vint_p vint_n
+save vint
 let t_stop = 24.1 * tf
 let from = 8 * tf + tm / 2
 let to = 24 * tf + tm / 2
 tran 10n $&t_stop
-meas tran start_127 find v(vint_p, vint_n) at = $&from
-meas tran stop_127 find v(vint_p, vint_n) at = $&to
+meas tran start_127 find v(vint) at = $&from
+meas tran stop_127 find v(vint) at = $&to
 alterparam flip = 1
 reset
 tran 10n $&t_stop
-meas tran start_128 find v(vint_p, vint_n) at = $&from
-meas tran stop_128 find v(vint_p, vint_n) at = $&to
+meas tran start_128 find v(vint) at = $&from
+meas tran stop_128 find v(vint) at = $&to
 let slope_127 = (tran1.stop_127 - tran1.start_127) / (to - from)
 let slope_128 = (stop_128 - start_128) / (to - from)
 let lsb = 2 * 1.8 / 255

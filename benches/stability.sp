@@ -96,7 +96,7 @@ alter vpcp ac = 1
 alter vpcn ac = -1
 ac dec 20 10 10g
 let d_ccca = (v(va_p) - v(va_n)) / 2
-let gain_ccca = (v(va_drv_p) - v(va_drv_n)) / (v(sum_p) - v(sum_n))
+let beta_ccca = (v(sum_p) - v(sum_n)) / (v(va_p) - v(va_n))
 alter vpcp ac = 0
 alter vpcn ac = 0
 alter ipcp ac = 1
@@ -152,7 +152,8 @@ let ph_ccca = 180 / pi * ph(t_ccca)
 let ph_ccca_cm = 180 / pi * ph(t_ccca_cm)
 let ph_int = 180 / pi * ph(t_int)
 let ph_int_cm = 180 / pi * ph(t_int_cm)
-let db_amp = db(ac1.gain_ccca)
+* the amplifier's own gain is the loop gain over the feedback factor of C_F and the summing node
+let db_amp = db(t_ccca / ac1.beta_ccca)
 
 meas ac ugf_ccca when db_ccca = 0 fall = last
 meas ac ugf_ccca_cm when db_ccca_cm = 0 fall = last

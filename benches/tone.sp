@@ -27,19 +27,21 @@
 
 * output on the time step, because wrdata repeats time rows at breakpoints
 .options interp
-* the logic answers 3 ns after its clock, longer than the largest time step, because Icarus cannot go back in time
-.model logic d_cosim delay = 3n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/tone.hex"]
+* the logic answers 12 ns after its clock edge, longer than the largest time step of 10 ns, because Icarus
+* cannot go back to a time that ngspice later rejects
+.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/tone.hex"]
 
 * class-D loop of the testbench, enabled when calibration is done
 ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + edge} 1)
-xloop vint_p vint_n outp outn loop_en_src dac classd_loop
+* vint_p - vint_n falls while the speaker lies below its target, because the integrator inverts
+xloop vint_p vint_n outp outn loop_en_src dac classd_loop polarity=-1
 
 bspk spk 0 v = v(outp) - v(outn)
 bva va 0 v = v(xcore.va_p) - v(xcore.va_n)
 
 .control
 save spk va xcore.bchop
-tran 2n $&t_stop uic
+tran 10n $&t_stop uic
 meas tran t_record when v(xcore.bchop) = 0.9 cross = $&frame_record
 let record_to = t_record + tone_record_frames * tf
 meas tran va_max max v(va) from = $&t_record to = $&record_to

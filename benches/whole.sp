@@ -12,12 +12,12 @@
 .param ramp_end = 1u
 .param t_rst = 6u
 
-* frame k of the logic starts at chop crossing k; its code is line k - 1 of the code file
+* frame k of the logic starts at chop crossing k; its code is line k of the code file
 * each step average starts 16 frames after the loop closes or the code steps, when it has settled to 0.1 %
 .param frame_tau = 12
 .param frame_loop = 14
-.param frame_low = 30
-.param frame_high = 54
+.param frame_low = 32
+.param frame_high = 56
 .param frames_avg = 8
 .param t_stop = {t_rst + (frame_high + frames_avg + 0.5) * tf}
 .csparam tm = {tm}
@@ -30,14 +30,17 @@
 .csparam frame_high = {frame_high}
 .csparam frames_avg = {frames_avg}
 .csparam whole_code_step = {whole_code_step}
+.csparam vdd_level = {vdd}
 
 .include closed_loop.spice
-* the logic answers 3 ns after its clock, longer than the largest time step, because Icarus cannot go back in time
-.model logic d_cosim delay = 3n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
+* the logic answers 12 ns after its clock edge, longer than the largest time step of 10 ns, because Icarus
+* cannot go back to a time that ngspice later rejects
+.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
 
 * class-D loop of the testbench, idle until the time constant has been measured
 ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + edge} 1)
-xloop vint_p vint_n outp outn loop_en_src dac classd_loop
+* vint_p - vint_n falls while the speaker lies below its target, because the integrator inverts
+xloop vint_p vint_n outp outn loop_en_src dac classd_loop polarity=-1
 
 * observation
 bcm_spk cm_spk 0 v = (v(outp) + v(outn)) / 2
@@ -47,12 +50,16 @@ bvint vint 0 v = v(vint_p) - v(vint_n)
 * start-up error: positive while any common mode is off
 bstart start_err 0 v = max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02),
 + max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1))
-bsum_dev sum_dev 0 v = max(abs(v(xcore.sum_p) - v(xcore.vcm)), abs(v(xcore.sum_n) - v(xcore.vcm)))
+* summing nodes judged over about one mclk, because every chopper edge moves them for a few nanoseconds
+* inside the blank, which the void check is not about
+bsum_dev sum_dev_raw 0 v = max(abs(v(xcore.sum_p) - v(xcore.vcm)), abs(v(xcore.sum_n) - v(xcore.vcm)))
+rsum_dev sum_dev_raw sum_dev 20k
+csum_dev sum_dev 0 1p
 bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd)) + 20u * v(avdd)
 
 .control
-save cm_spk spk demod vint start_err sum_dev power cal_done xcore.bchop
-tran 2n $&t_stop uic
+save cm_spk spk demod vint start_err sum_dev power cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
+tran 10n $&t_stop uic
 
 * start-up: the last moment between the end of the ramp and reset release at which a common mode was off
 let late = (v(start_err) gt 0) * (time ge ramp_end) * (time le t_rst)
@@ -100,6 +107,12 @@ if sum_dev_mv > 100
   echo "Error: void run, a summing node left the common-mode tap by more than 0.1 V"
 end
 
+meas tran bank3 find v(l_bank3) at = $&t_low
+meas tran bank2 find v(l_bank2) at = $&t_low
+meas tran bank1 find v(l_bank1) at = $&t_low
+meas tran bank0 find v(l_bank0) at = $&t_low
+let bank_code = (8 * bank3 + 4 * bank2 + 2 * bank1 + bank0) / vdd_level
+print bank_code
 print startup_us cal_time_us tau_error_pct step_gain_error_db power_mw
 .endc
 

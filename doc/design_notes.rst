@@ -4,6 +4,59 @@ Design notes
 Each entry is a failure met while building inucap, with its cause and the fix that the design now
 carries. Figures are from schematic simulation unless an entry says otherwise.
 
+Class-D loop of the testbench
+-----------------------------
+
+The testbench closes the class-D loop around the IP with the dual-loop scheme of "A -121.5-dB THD
+Class-D Audio Amplifier With 49-dB LC Filter Nonlinearity Suppression" (IEEE JSSC, vol. 57, no. 4,
+2022), Sections II-A and II-B. The IP is H(s) = 4 (64/65) / (s tau) from the speaker to vint. The
+testbench adds a second integrator with a feedforward (outer zeros at 105 kHz, Q 1), an inner loop
+of 1.2 MHz bandwidth around the three-level PWM at 4.992 MHz whose RC low-pass has its corner at
+45 kHz, the speaker fed into the inner loop's input (b0 = 1.3), and the DAC input fed forward into
+the same node (a0 = 2.3 through a 100 kHz low-pass). The table gives the loop gain broken at the
+speaker, from the linear equations in inucap/loop.py (`python3 -m inucap.loop`, model, no
+transistors), which also draws doc/loop_gain.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - f_LC
+     - tau
+     - crossover
+     - phase margin
+     - gain margin
+     - gain at 20 kHz
+   * - nominal (87.6 kHz)
+     - 2.00 us
+     - 233.9 kHz
+     - 49.8 deg
+     - 21.3 dB
+     - 32.1 dB
+   * - nominal
+     - 1.88 / 2.12 us
+     - 234.6 / 233.4 kHz
+     - 47.9 / 51.5 deg
+     - 21.3 dB
+     - 32.7 / 31.6 dB
+   * - -30 %
+     - 1.88 to 2.12 us
+     - 126 to 131 kHz
+     - 5.8 to 9.6 deg
+     - 27.4 dB
+     - 32.1 to 33.2 dB
+   * - +30 %
+     - 1.88 to 2.12 us
+     - 385 kHz
+     - 58.4 to 60.4 deg
+     - 16.9 dB
+     - 31.4 to 32.5 dB
+
+The loop is stable in every case, but at f_LC - 30 % a loss of only 1.1 to 1.8 dB of loop gain
+makes it unstable. There, with an ideal stand-in for the IP in ngspice, a -1 dBFS tone near 20 kHz
+saturates the PWM and the loop runs away, with or without the a0 path. The whole and tone benches
+use the nominal LC. With the nominal LC and the ideal IP the model gives +0.004 dB against 255/128
+at 19.948 kHz and 0.76 V of vint, and a DC step settles to 0.1 % in 16 to 18 frames.
+
 Switches near mid-supply
 ------------------------
 
@@ -58,6 +111,87 @@ current-controlled source across the device. That method gives kT/C within 10 % 
 Bus ports of xschem
 -------------------
 
-xschem writes a bus pin such as dac_p[7:0] into the .subckt line as one word joined by commas,
-which ngspice splits but other readers of the netlist take as one port. The cells use one pin per
-bit (dac_p7 to dac_p0, bank3 to bank0).
+xschem writes a bus pin such as bank[3:0] into the .subckt line as one word joined by commas. The
+first integration run connected the integrator's ports out of order, and its amplifier sat railed
+at 1.75 V with no loop gain in the stability bench. The cells use one pin per bit (dac_p7 to
+dac_p0, bank3 to bank0).
+
+CCCA amplifier
+--------------
+
+- The operating point settled with V_A near 0 V and the summing nodes near 0.1 V, a state that the
+  pseudo-resistors make self-consistent. In a circuit the summing-node reset avoids it. The AC and
+  noise benches steer the operating point off it with 1 GOhm from each summing node to vcm.
+- The common-mode margin was 48 to 55 degrees, because the gate-drain capacitance of the output
+  sinks coupled the output common mode into the shared bias node near 12 MHz. Each sink gate is now
+  fed through 100 kOhm, which gave back about 15 degrees.
+- The output common mode was up to 100 mV off. Mirror units had unequal finger widths and the tail
+  did not sit at the voltage of its diode. Equal 5 um fingers, a load-bias replica at the tail
+  voltage and a common-mode share of only 10 uA brought it within 7.6 mV.
+- The 240 um2 input pair sat near triode and loaded the cascode node, which cost phase. The cascode
+  tap was raised to vcm + 0.26 V.
+- With a 30 uA reference divider, vcm was still settling into the 48 pF of summing-node load when
+  reset ended, and the summing nodes were released 65 mV low at ss_cold. The divider now draws
+  60 uA.
+- A 1.7 V chopper flip left 8 to 15 % of its step at the end of the blank, because the class-A sink
+  slewed. The sink gates are now also driven from the first stage through 0.5 pF (class AB), which
+  allowed a smaller Miller capacitor.
+
+DAC state stored at reset
+-------------------------
+
+The chopped gain read 17.61 dB at ss_hot (the limit is 17.73 dB) while tt read 17.86 dB. The gain
+bench ran codes 135 and 120 from the start, and releasing the summing-node and V_A resets stored
+the DAC state of that moment on C_F. V_A then swung between 0 and 1.64 V instead of +-0.82 V, which
+saturates the output at 1.71 V. The pseudo-resistors would drain that charge only over
+milliseconds. The logic now holds the DAC at mid-scale until the V_A short has opened, and the gain
+bench does the same, which gave 17.89 dB at ss_hot.
+
+Integrator and comparator
+-------------------------
+
+- With int_reset high and the input open, the input common mode equals the output common mode, and
+  the amplifier rested with both outputs near 0 V. A start-up branch pulls the first-stage outputs
+  down while the sensed common mode lies well below vcm.
+- Parking a switched-out bank plate on vcm put up to 27 pF on each virtual ground at code 0 and
+  tripled the error of the calibration read. Switched-out plates are shorted to their own virtual
+  ground instead.
+- The reset took 1.25 us with 10 uA per input device and 8 pF Miller capacitors. It now runs at
+  20 uA per side with 6 pF, and the input pair is 200/6 um to keep 0.19 V of tail headroom at
+  ss_cold.
+- Read 10 ns after the ramp stops, vint was 0.6 % (code 0) to 2.5 % (code 15) above its settled
+  value, so the search would have trimmed the time constant long. The comparator is now clocked in
+  count 5 of the frame after the ramp (about 110 ns after the input opens), and the integrator
+  reset and bank update follow at counts 7 and 8. The ordering that the design review asked for is
+  kept: nothing moves vint between the end of the ramp and the decision.
+- The comparator's holding latch loaded the latch nodes unequally and repeated its last decision
+  for several millivolts. Inverters now isolate it, and it is a NOR latch. Input devices of 224/1 um
+  gave 5 to 10 mV of systematic error from kickback, so they are 40/1 um.
+
+Testbench
+---------
+
+- In the first whole-circuit run the code file was read three frames early, because the count of
+  the logic also rests at 0 during the two cycles of the reset synchroniser. The code source now
+  waits for the synchronised reset.
+- Icarus, inside d_cosim, cannot go back in time. With MCLK generated in the Verilog wrapper and
+  the default output delay of 1 ns, ngspice sometimes cut a time step that the logic had already
+  passed, and the run reported a time reversal. The logic's outputs now leave d_cosim 12 ns after
+  the clock edge, more than the 10 ns maximum time step, which moves every logic edge by the same
+  12 ns. MCLK runs inside the wrapper so that ngspice does not stop at each of its edges, and the
+  10 ns step (against 2 ns first) cut the points of the whole bench by 2.5 times.
+- The class-D loop of the testbench ran away in the first closed-loop run, because vint_p - vint_n
+  falls while the speaker lies below its target (the integrator inverts) and the loop assumed the
+  other sign. The loop takes polarity = -1.
+- A -1 dBFS tone near 20 kHz read +0.50 dB against 255/128 through the testbench loop alone, and
+  needed 3.2 V of vint. The DAC input now also feeds the inner loop directly (the a_0 path of
+  Section II-B of the LC-suppression paper) through a 100 kHz low-pass, which leaves -0.006 dB and
+  0.67 V of vint with an ideal stand-in for the IP.
+- A step of 25 % of full scale drove the CCCA out of its range for about a microsecond while the
+  loop caught up, and a summing node left the tap by 0.49 V, which voids a run. The step of the
+  whole testbench is 8 % of full scale (0.144 V at the DAC input).
+- A PULSE source with zero pulse width inside a subcircuit lost its fall time in ngspice 45, and
+  the triangle of the PWM drove the speaker's common mode to 0.15 V. The triangle is a repeating
+  PWL.
+- The noise bench first added its 4kT gds injectors on nodes named after the core's ports instead
+  of the testbench's nets, which left avss floating and the operating point failed.

@@ -89,6 +89,11 @@ def hv_devices(subcircuits, top, instance, connections):
     return devices
 
 
+CORE_NODES = ("avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out "
+              "dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 "
+              "chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk").split()
+
+
 def bench_circuit(phase):
     """The testbench around inucap_core for one static chopper phase, speaker near 3.3 V."""
     chop = phase
@@ -114,10 +119,7 @@ def bench_circuit(phase):
         "boutp outp_src 0 v = 3.3 + 0.5 * v(vin) - 0.5 * v(vint_lp)",
         "boutn outn_src 0 v = 3.3 - 0.5 * v(vin) + 0.5 * v(vint_lp)",
         "rspkp outp_src outp 1", "rspkn outn_src outn 1",
-        "xcore avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out",
-        "+ dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0",
-        "+ dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0",
-        "+ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk inucap_core",
+        "xcore " + " ".join(CORE_NODES) + " inucap_core",
         "cvintp vint_p 0 1p", "cvintn vint_n 0 1p", "ccmp cmp_out 0 5f",
         # the amplifier also rests with V_A and the summing nodes near 0 V, so the operating point is steered off it
         "rsump xcore.sum_p xcore.vcm 1g", "rsumn xcore.sum_n xcore.vcm 1g",
@@ -246,8 +248,7 @@ def owner(name):
 
 def estimate(folder, header, netlists):
     subcircuits = read_subcircuits(*netlists)
-    ports = subcircuits.get("inucap_core", ([], []))[0]
-    devices = hv_devices(subcircuits, "inucap_core", "xcore", ports)
+    devices = hv_devices(subcircuits, "inucap_core", "xcore", list(CORE_NODES))
     phases = [phase_noise(phase, folder, header, netlists, devices)[0] for phase in (0, 1)]
     names = sorted(set(phases[0]) | set(phases[1]))
     average = {name: (phases[0].get(name, 0.0) + phases[1].get(name, 0.0)) / 2 for name in names}
@@ -266,9 +267,11 @@ def report(total, average, negative, out=sys.stdout):
     for name, power in average.items():
         groups[owner(name)] = groups.get(owner(name), 0.0) + power
     for group, power in sorted(groups.items()):
-        print(f"  sum of {group}: {math.sqrt(max(power, 0.0)) * FEEDBACK_TO_DAC * 1e6:.4f} uVrms", file=out)
+        if power:
+            print(f"  sum of {group}: {math.copysign(math.sqrt(abs(power)), power) * FEEDBACK_TO_DAC * 1e6:.4f} uVrms", file=out)
     if negative:
         print(f"Error: negative noise power from {', '.join(sorted(negative)[:5])}", file=out)
+    print("note: the testbench's own resistors are listed but left out of the figure, which is an estimate", file=out)
     print(f"inband_uvrms = {math.sqrt(max(total, 0.0)) * 1e6:.6g}", file=out)
 
 

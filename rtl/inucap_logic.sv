@@ -67,6 +67,9 @@ module inucap_logic (
     wire ramp_next = calibrating && !frame[0] && frame != 4'(CAL_END);
 
     // chopper and DAC, switched together at count 0
+    // the DAC stays at mid-scale until V_A is released, because the resets store whatever it shows on C_F
+    wire [7:0] dac_code = frame >= 4'(VA_RELEASE) ? code : 8'h80;
+
     always_ff @(posedge mclk or negedge reset_n)
         if (!reset_n) begin
             chop  <= 1'b0;
@@ -74,8 +77,8 @@ module inucap_logic (
             dac_n <= 8'h7f;
         end else if (frame_start) begin
             chop  <= ~chop;
-            dac_p <= chop ? code : ~code;
-            dac_n <= chop ? ~code : code;
+            dac_p <= chop ? dac_code : ~dac_code;
+            dac_n <= chop ? ~dac_code : dac_code;
         end
 
     // output chopper with the blank at count 0

@@ -57,7 +57,12 @@ module inucap_logic_tb;
         if (dac_n !== ~dac_p) fail("dac_n is not the complement of dac_p");
     end
 
-    // frame timing: chop, dac and blank move together
+    // frame timing: chop, dac and blank move together; mid-scale until the V_A short has opened
+    logic [7:0] expected_code;
+    logic va_released = 1'b0;
+    always @(negedge va_reset) va_released = 1'b1;
+    always @(posedge sum_reset) va_released = 1'b0;
+    always @(posedge mclk) expected_code <= va_released ? code : 8'h80;
     int edges_since_chop;
     logic chop_last;
     logic chop_seen;
@@ -66,7 +71,7 @@ module inucap_logic_tb;
         if (chop !== chop_last) begin
             if (chop_seen && edges_since_chop != 65) fail($sformatf("chop toggled after %0d mclk periods", edges_since_chop));
             if (och_a || och_b) fail("integrator input closed in the blanking period");
-            if (dac_p !== (chop ? ~code : code)) fail("dac bits not loaded with the chop edge");
+            if (dac_p !== (chop ? ~expected_code : expected_code)) fail("dac bits not loaded with the chop edge");
             edges_since_chop = 0;
         end
         edges_since_chop++;
