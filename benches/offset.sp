@@ -123,8 +123,8 @@ meas tran stop_128 find v(vint) at = $&to
 let slope_127 = (tran1.stop_127 - tran1.start_127) / (to - from)
 let slope_128 = (stop_128 - start_128) / (to - from)
 let lsb = 2 * 1.8 / 255
-let offset_uv = 1e6 * (lsb / 2 - slope_128 * lsb / (slope_128 - slope_127))
-print slope_127 slope_128 offset_uv
+let residual_uv = 1e6 * (lsb / 2 - slope_128 * lsb / (slope_128 - slope_127))
+print slope_127 slope_128 residual_uv
 .endc
 
 .end

@@ -38,7 +38,9 @@
 .model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
 
 * class-D loop of the testbench, idle until the time constant has been measured
-ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + edge} 1)
+* the loop closes over 2 us, because a sudden enable shifts the two half-bridges unequally, and the
+* filter's common mode, damped only by the switches, rings from such a kick for hundreds of microseconds
+ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + 2u} 1)
 * vint_p - vint_n falls while the speaker lies below its target, because the integrator inverts
 xloop vint_p vint_n outp outn loop_en_src dac classd_loop polarity=-1
 

@@ -168,6 +168,29 @@ Integrator and comparator
   for several millivolts. Inverters now isolate it, and it is a NOR latch. Input devices of 224/1 um
   gave 5 to 10 mV of systematic error from kickback, so they are 40/1 um.
 
+Calibration at the corners
+--------------------------
+
+In the whole bench the search ends on bank code 5 at tt (time constant 1.927 us, -3.7 %), code 0 at
+ss_hot (-3.3 %), code 12 at ff_cold (-4.8 %) and code 0 at ss_cold (1.823 us, -8.9 %), against the
+specification's 6 %. At tt code 6 (about 2.02 us) lies 1.3 % below the threshold of 2.045 us, so the
+search should have kept it. At ss_cold the ramp with code 1 ends about 14 mV above the threshold and
+the comparator still decided low. The comparator compares two differences of about 0.3 V in one
+StrongARM, and its trip point moves by about 1.8 mV for each millivolt of common-mode difference
+between vint and the threshold taps (cal_comparator page). Its random offset is also five times its
+budget. A comparator that takes the difference before the latch, or a pre-amplifier with offset
+storage, is the fix that the next revision needs. At ss_hot the bank cannot reach below code 0,
+whose time constant is already 3.2 % short.
+
+Start-up with an input offset
+-----------------------------
+
+With 5 mV in series with one CCCA input (whole bench at tt, outside CI), V_A is held at 93 mV
+differential by the reset short and its common mode sits 45 mV above vcm until the short opens two
+frames after reset. The start-up figure, judged between the end of the supply ramp and the release
+of reset, then misses 5 us. After release V_A swung between -74 and +38 mV, so the short does keep
+V_A off the rails. The whole bench runs without mismatch, so no row holds this case yet.
+
 Testbench
 ---------
 

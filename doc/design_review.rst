@@ -94,8 +94,9 @@ that the design carries and the bench or test that covers it.
        voltage and it stays railed for milliseconds after calibration.
      - serious
      - A switch shorts V_A+ to V_A- during reset and opens one frame after the summing-node
-       switches.
-     - the logic testbench (release order); the whole bench
+       switches, and the DAC stays at mid-scale until then.
+     - the logic testbench (release order); one run of the whole bench at tt with 5 mV in series
+       with one CCCA input, outside CI, in which V_A swung between -74 and +38 mV after release
    * - S2
      - At ss_cold a 1.8 V transmission gate near mid-supply barely conducts (32 kOhm at 0.9 V in
        simulation), so the output chopper's resistance would follow the signal.
