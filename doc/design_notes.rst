@@ -216,5 +216,9 @@ Testbench
 - A PULSE source with zero pulse width inside a subcircuit lost its fall time in ngspice 45, and
   the triangle of the PWM drove the speaker's common mode to 0.15 V. The triangle is a repeating
   PWL.
+- At ss_hot the operating point of the stability bench converges only through ngspice's transient
+  fallback, after gmin and source stepping fail, and sign-off notes that a node may be unsettled.
+  Node sets on the summing nodes, V_A and vint did not change that, and the margins at that corner
+  moved by less than 0.3 degrees with them.
 - The noise bench first added its 4kT gds injectors on nodes named after the core's ports instead
   of the testbench's nets, which left avss floating and the operating point failed.

@@ -23,12 +23,33 @@ active-RC integrator of the class-D loop filter, whose time constant is trimmed 
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice of the netlists that `make` builds,
-run by `signoff sim signoff/inucap.toml BENCH --corner CORNER`. Noise is an estimate from .noise in
-each chopper phase, because ngspice has no periodic noise analysis. Nothing is extracted from a
-layout yet. The full table at every corner is in spec/table.md after `make signoff`.
+Every figure below comes from schematic simulation in ngspice of the netlists that `make` builds.
+Noise is an estimate from .noise in each chopper phase, because ngspice has no periodic noise
+analysis. Nothing is extracted from a layout yet.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| in-band noise at the DAC input, 20 Hz to 20 kHz (estimate) | 4.0 uVrms at most | 2.61 | 2.94 | 2.39 | 2.38 |
+| chopped CCCA gain | 17.73 to 18.13 dB | 17.891 | 17.888 | 17.890 | 17.890 |
+| residual offset, 3 sigma of 30 seeds | 100 uV | 62 | | | |
+| phase margin, CCCA loop | 55 deg at least | 69.6 | 73.8 | 66.1 | 73.6 |
+| phase margin, integrator loop | 55 deg at least | 70.7 | 76.4 | 63.9 | 78.2 |
+| phase margin, CCCA common mode | 55 deg at least | 73.5 | 74.8 | 70.5 | 75.5 |
+| phase margin, integrator common mode | 55 deg at least | 64.7 | 59.3 | 64.0 | 63.3 |
+| start-up after the supply ramp | 5 us at most | 0.55 | 0.66 | 0.68 | 1.15 |
+| calibration time after reset | 20 us at most | 13.2 | 13.2 | 13.2 | 13.2 |
+| time constant after calibration | +-6 % | -3.7 | -3.3 | -4.8 | **-8.9** |
+| closed-loop step against 255/128 | +-0.2 dB | -0.005 | -0.004 | -0.003 | -0.004 |
+| power at 1.8 V | 3 mW at most | 1.36 | | | |
+| closed-loop tone, -1 dBFS at 19.95 kHz | +-0.2 dB | -0.010 | | | |
+| SNR, THD and agreement of the real-number model | | not built | | | |
+
+The figures come from one CI run of `signoff run signoff/inucap.toml` (signoff 1.6c) on this
+revision, all on schematics. The offset row runs at tt under mismatch, and power and the tone at tt
+alone, as the specification sets them. The time constant misses at ss_cold, where the calibration
+comparator decides one step low; signoff/pending gives that and every other open item. The CCCA
+amplifier has 90.2 dB of DC gain and a unity-gain frequency of 237 MHz at tt (stability bench), and
+V_A peaks at 1.51 V differential in the tone bench.
 
 ## How it works
 
@@ -42,7 +63,7 @@ blanking period, so the chopped gain is 8 x 64 / 65 (17.93 dB).
 
 After reset the integrator ramps a reference from a resistor divider for 64 MCLK periods in every
 second frame, and the comparator tells whether the time constant is shorter than 2.00 us (1 + h),
-half a bank step above the target, so that the search rounds. Calibration ends 13.1 us after reset.
+half a bank step above the target, so that the search rounds. Calibration ends 13.2 us after reset.
 Every switch whose channel sits near mid-supply is an nfet_g5v0d10v5 with its gate at PVDD, because
 a 1.8 V transmission gate hardly conducts there at the slow corner.
 
@@ -94,4 +115,5 @@ run whose last line reads SIGNOFF PASS is signed off.
 `make signoff` runs every check and bench at every corner, as CI does. Rows that are not met yet,
 with their best figure and reason, are listed in signoff/pending.
 
-CI_TIME
+CI (.ci/run on a clean clone with an empty HOME) took 22 minutes on 8 cores in the run that gave
+the table above, 20 of them in the benches.
