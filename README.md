@@ -44,8 +44,8 @@ analysis. Nothing is extracted from a layout yet.
 | closed-loop tone, -1 dBFS at 19.95 kHz | +-0.2 dB | -0.010 | | | |
 | SNR, THD and agreement of the real-number model | | not built | | | |
 
-The figures come from one CI run of `signoff run signoff/inucap.toml` (signoff 1.6c) on this
-revision, all on schematics. The offset row runs at tt under mismatch, and power and the tone at tt
+The figures come from one CI run of `signoff run signoff/inucap.toml` (signoff 1.6c) on
+20 December 2026, all on schematics. The offset row runs at tt under mismatch, and power and the tone at tt
 alone, as the specification sets them. The time constant misses at ss_cold, where the calibration
 comparator decides one step low; signoff/pending gives that and every other open item. The CCCA
 amplifier has 90.2 dB of DC gain and a unity-gain frequency of 237 MHz at tt (stability bench), and
