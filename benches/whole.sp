@@ -49,25 +49,39 @@ bcm_spk cm_spk 0 v = (v(outp) + v(outn)) / 2
 bspk spk 0 v = v(outp) - v(outn)
 bdemod demod 0 v = (v(xcore.va_p) - v(xcore.va_n)) * (v(xcore.boch_a) - v(xcore.boch_b)) / {vdd}
 bvint vint 0 v = v(vint_p) - v(vint_n)
-* start-up error: positive while any common mode is off
-bstart start_err 0 v = max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02),
-+ max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1))
+bva va 0 v = v(xcore.va_p) - v(xcore.va_n)
+* start-up error: positive while any common mode is off, vcm included
+* judged through the same 20 ns low-pass as the void check, because chopper edges move the summing nodes
+* and V_A for a few nanoseconds inside the blank, which is not what start-up is about
+bstart start_err_raw 0 v = max(max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02),
++ max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1)), abs(v(xcore.vcm) - v(avdd) / 2) - 0.02)
+rstart start_err_raw start_err 20k
+cstart start_err 0 1p
 * summing nodes judged over about one mclk, because every chopper edge moves them for a few nanoseconds
 * inside the blank, which the void check is not about
 bsum_dev sum_dev_raw 0 v = max(abs(v(xcore.sum_p) - v(xcore.vcm)), abs(v(xcore.sum_n) - v(xcore.vcm)))
 rsum_dev sum_dev_raw sum_dev 20k
 csum_dev sum_dev 0 1p
-bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd)) + 20u * v(avdd)
+* every supply pin once; the bias currents of ib_ccca and ib_int are drawn from vavdd
+bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd))
 
 .control
-save cm_spk spk demod vint start_err sum_dev power cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
+save cm_spk spk demod vint va start_err sum_dev power cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
 tran 10n $&t_stop uic
 
-* start-up: the last moment between the end of the ramp and reset release at which a common mode was off
-let late = (v(start_err) gt 0) * (time ge ramp_end) * (time le t_rst)
+* start-up: the last moment after the supply ramp at which a common mode was off, judged until the
+* integrator's first release has settled (frame 4 of the logic, before its next reset at count 6);
+* a common mode still off there prints the whole window, past the limit
+meas tran t_judge when v(xcore.bchop) = 0.9 cross = 4
+let judge_to = t_judge + 4 * tm
+let late = (v(start_err) gt 0) * (time ge ramp_end) * (time le judge_to)
 let startup_us = (vecmax(late * time) - ramp_end) * 1e6
 if startup_us < 0
   let startup_us = 0
+end
+meas tran start_err_end find v(start_err) at = $&judge_to
+if start_err_end > 0
+  let startup_us = (judge_to - ramp_end) * 1e6
 end
 
 meas tran t_done when v(cal_done) = 0.9 rise = 1
@@ -95,6 +109,10 @@ let step_gain_error_db = 20 * log10((spk_high - spk_low) / (whole_code_step * 2 
 meas tran power_avg avg v(power) from = $&t_low to = $&low_to
 let power_mw = power_avg * 1e3
 
+* unchopped part of V_A in closed loop, over whole chopper periods
+meas tran va_dc avg v(va) from = $&t_low to = $&low_to
+let va_dc_mv = va_dc * 1e3
+
 * void runs
 meas tran cm_max max v(cm_spk) from = $&t_rst to = $&high_to
 meas tran cm_min min v(cm_spk) from = $&t_rst to = $&high_to
@@ -115,7 +133,9 @@ meas tran bank1 find v(l_bank1) at = $&t_low
 meas tran bank0 find v(l_bank0) at = $&t_low
 let bank_code = (8 * bank3 + 4 * bank2 + 2 * bank1 + bank0) / vdd_level
 print bank_code
+print va_dc_mv
 print startup_us cal_time_us tau_error_pct step_gain_error_db power_mw
+wrdata whole_waves.dat v(vint) v(va) v(spk) v(cm_spk) v(start_err) v(sum_dev)
 .endc
 
 .end
