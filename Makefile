@@ -4,9 +4,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes test whole signoff clean
+.PHONY: all netlists rtl codes layout plot test whole signoff clean
 
-all: netlists rtl codes
+all: netlists rtl codes layout
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
@@ -26,6 +26,19 @@ codes: $(BUILD)/codes/whole.hex
 
 $(BUILD)/codes/whole.hex: benches/codes.py inucap/dsm.py
 	PYTHONPATH=. $(PYTHON) benches/codes.py $(@D)
+
+layout: $(BUILD)/layout/cdac_array.gds
+
+# magic reads a stale .mag of the same name, so the folder is emptied first
+$(BUILD)/layout/cdac_array.gds: layout/cdac_array.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(abspath layout/cdac_array.tcl) < /dev/null > cdac_array.log 2>&1
+	@test -s $@
+
+# doc/cdac_array.png is committed and generated here
+plot: $(BUILD)/layout/cdac_array.gds
+	klayout -zz -rd gds=$< -rd png=doc/cdac_array.png -r layout/plot.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
