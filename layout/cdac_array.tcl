@@ -23,8 +23,6 @@ set top_y [expr {$rows * $pitch_y}]
 set right_x [expr {$columns * $pitch_x}]
 
 # rows 0, 1, 30 and 31 and columns 0 and 31 hold dummies only
-set first_row 2
-set last_row 29
 set first_column 1
 set last_column 30
 
@@ -105,14 +103,15 @@ proc bottom_net {row group} {
 }
 
 # track centres under each row, from the row's lower edge
-# V_A runs under the plates, because in the gap between rows it coupled to the next row's strap
-array set slot {bp1 0.35 bp0 0.85 va 1.35 bp2 1.85 bp3 2.35 bp4 2.85 avss 3.85 bp5 4.9 bp6 5.4 bp7 5.9 fb 6.4}
+# V_A stays under the plates, because in the gap between rows it couples to the next row's strap.
+# The heavy tracks alternate with those of bits 0 to 2, which run in few rows, to keep them apart.
+array set slot {bp1 0.35 va 0.85 bp2 1.35 bp6 1.85 bp3 2.35 bp5 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp4 6.4}
 
 proc track_key {net} {
     return [lindex [split $net _] 0]
 }
 
-# unit: m3 bottom plate with a via tab below the mim, top plate contacts under the row's strap
+# unit cell
 proc unit {row column group} {
     global pitch_x pitch_y slot
     set x [expr {$column * $pitch_x}]
@@ -137,7 +136,7 @@ proc unit {row column group} {
 
 # one row: units, their tracks and the summing-node strap
 proc draw_row {row} {
-    global columns pitch_x pitch_y slot side placement spine
+    global columns pitch_x pitch_y slot side placement spine first_column last_column
     set y [expr {$row * $pitch_y}]
     for {set column 0} {$column < $columns} {incr column} {
         set group $placement($row,$column)
@@ -151,8 +150,7 @@ proc draw_row {row} {
         }
     }
 
-    # tracks run from the row's own spine to its farthest unit
-    set which [expr {[info exists side($row)] ? $side($row) : "p"}]
+    # tracks from the spine to the farthest unit
     foreach bottom [array names reach] {
         lassign $reach($bottom) first last
         set key [track_key $bottom]
@@ -177,7 +175,6 @@ proc draw_row {row} {
     }
 
     if {[info exists side($row)]} {
-        global first_column last_column
         if {$side($row) eq "p"} {
             set from [lindex $spine(sum_p) 0]
             set to [expr {$last_column * $pitch_x + 6.0}]
@@ -229,6 +226,7 @@ array set kind_layers {
     hp {mvpdiff mvpdc mvnsubdiff mvnsc}
 }
 
+# finger count on the 5 nm grid
 proc fingers {width limit} {
     set count [expr {int(ceil($width / $limit - 1e-9))}]
     while {abs(round($width * 200.0 / $count) - $width * 200.0 / $count) > 1e-6} {incr count}
@@ -370,20 +368,20 @@ proc driver_slice {x bit} {
 }
 
 # feedback chopper: level shifter, two pvdd buffers per phase and four transmission gates
-# each column: n device, p device, their gate, drain and source nets (tie: source on the rail)
+# each column: n device, p device, their gates, the shared drain and source (tie: on the rails)
 set chopper_columns {
-    {{hn 4 0.5 2.5}   {hp 0.42 1.0 2.5} chop ls_y ls_x ls_x tie tie}
-    {{hn 4 0.5 2.5}   {hp 0.42 1.0 2.5} inb ls_x ls_y ls_y tie tie}
-    {{hn 1 0.5 2.5}   {hp 2 0.5 2.5}    ls_x ls_x lsh lsh tie tie}
-    {{hn 1 0.5 2.5}   {hp 2 0.5 2.5}    ls_y ls_y lshb lshb tie tie}
-    {{hn 2 0.5 2.5}   {hp 4 0.5 2.5}    lsh lsh gon_b gon_b tie tie}
-    {{hn 10 0.5 2.5}  {hp 20 0.5 2.5}   gon_b gon_b gon gon tie tie}
-    {{hn 2 0.5 2.5}   {hp 4 0.5 2.5}    lshb lshb goff_b goff_b tie tie}
-    {{hn 10 0.5 2.5}  {hp 20 0.5 2.5}   goff_b goff_b goff goff tie tie}
-    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   goff gon fb_p fb_p outn outn}
-    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   gon goff fb_p fb_p outp outp}
-    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   goff gon fb_n fb_n outp outp}
-    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   gon goff fb_n fb_n outn outn}
+    {{hn 4 0.5 2.5}   {hp 0.42 1.0 2.5} chop ls_y ls_x tie}
+    {{hn 4 0.5 2.5}   {hp 0.42 1.0 2.5} inb ls_x ls_y tie}
+    {{hn 1 0.5 2.5}   {hp 2 0.5 2.5}    ls_x ls_x lsh tie}
+    {{hn 1 0.5 2.5}   {hp 2 0.5 2.5}    ls_y ls_y lshb tie}
+    {{hn 2 0.5 2.5}   {hp 4 0.5 2.5}    lsh lsh gon_b tie}
+    {{hn 10 0.5 2.5}  {hp 20 0.5 2.5}   gon_b gon_b gon tie}
+    {{hn 2 0.5 2.5}   {hp 4 0.5 2.5}    lshb lshb goff_b tie}
+    {{hn 10 0.5 2.5}  {hp 20 0.5 2.5}   goff_b goff_b goff tie}
+    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   goff gon fb_p outn}
+    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   gon goff fb_p outp}
+    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   goff gon fb_n outp}
+    {{hn 40 0.5 5.0}  {hp 80 0.5 5.0}   gon goff fb_n outn}
 }
 
 proc add_riser {net x landings} {
@@ -393,12 +391,12 @@ proc add_riser {net x landings} {
 
 proc chopper_column {x column} {
     global base_hn base_hp
-    lassign $column n_device p_device n_gate p_gate n_drain p_drain n_source p_source
+    lassign $column n_device p_device n_gate p_gate drain source
     lassign $n_device kind width length limit
-    set n [fet $x $base_hn $kind $width $length $limit [expr {$n_source eq "tie"}]]
+    set n [fet $x $base_hn $kind $width $length $limit [expr {$source eq "tie"}]]
     set p_x [expr {$n_gate eq $p_gate ? $x : $x + 1.0}]
     lassign $p_device kind width length limit
-    set p [fet $p_x $base_hp $kind $width $length $limit [expr {$p_source eq "tie"}]]
+    set p [fet $p_x $base_hp $kind $width $length $limit [expr {$source eq "tie"}]]
     set right [expr {max([dict get $n right], [dict get $p right])}]
 
     if {$n_gate eq $p_gate} {
@@ -408,10 +406,10 @@ proc chopper_column {x column} {
         add_riser $p_gate [expr {$p_x - 0.46}] [list [gate_landing $p]]
     }
     set drain_x [expr {$right + 0.6}]
-    add_riser $n_drain $drain_x [list [drain_landing $n $drain_x] [drain_landing $p $drain_x]]
-    if {$n_source ne "tie"} {
+    add_riser $drain $drain_x [list [drain_landing $n $drain_x] [drain_landing $p $drain_x]]
+    if {$source ne "tie"} {
         set source_x [expr {$x + 1.6}]
-        add_riser $n_source $source_x [list [lrange [dict get $n source] 2 3] [lrange [dict get $p source] 2 3]]
+        add_riser $source $source_x [list [lrange [dict get $n source] 2 3] [lrange [dict get $p source] 2 3]]
     }
     return [expr {$drain_x + 1.6}]
 }
