@@ -222,3 +222,32 @@ Testbench
   moved by less than 0.3 degrees with them.
 - The noise bench first added its 4kT gds injectors on nodes named after the core's ports instead
   of the testbench's nets, which left avss floating and the operating point failed.
+
+Layout of the CDAC array
+------------------------
+
+- Magic counts metal 4 over a MIM as capacitance to the unit's own bottom plate, because the MIM
+  layer does not stand between the two metals in its extraction stack. The summing-node straps
+  therefore put about 0.98 fF beside every active unit (125.4 fF between sum_p and bp7_p for 128
+  units and 32.4 fF between sum_p and va_n for 32, in the netlist that
+  `signoff extract signoff/cdac_array.toml` writes), which alone would read as 32 fF across C_F.
+  The same amount sits on every DAC, C_FB and C_F unit, so the capacitor ratios keep their values.
+  The array testbench takes the unit from bit 7 and judges only what C_F carries beyond 32 of them.
+- With the V_A track of each row in the gap between rows, the array testbench read 3.41 fF on the P
+  summing node and 1.36 fF on the N one at tt, on the extracted array. Nothing shields a track there
+  from the straps of its own row and the next. V_A now runs under the plates, and the row reads 0.92
+  and 0.27 fF there.
+- The bit 7 and feedback tracks first ran side by side under each row, with bit 6 on the other side
+  of bit 7, 0.18 um apart. `signoff extract signoff/cdac_array.toml` then gave 373 fF between bp7_p
+  and fb_p and 288 fF between bp6_p and bp7_p, and 1.18 pF of wiring on bp7_p against the 104 fF
+  that the schematic had estimated. The heavy tracks now alternate with those of bits 0 to 2, which
+  hardly appear in a row, and bp7_p carries 1.00 pF (215 fF of it to fb_p, mostly between the
+  plates of neighbouring units). The feedback plates carry 1.08 pF and V_A 0.33 to 0.49 pF.
+- The first draw failed Magic's full rules at every via. Magic sizes a via with its metal enclosure
+  (via1 0.26 um, via2 0.28 um, via3 0.32 um) and wants the metal to reach further on two opposite
+  sides. The vias are drawn at those sizes, and each stub, pad and track reaches past them.
+- The drain bars of the nmos band came within 0.08 um of the avdd rail of the band above (met1.2).
+  The bands stand 0.5 um further apart.
+- In the test of the array testbench, an ngspice voltage-controlled switch that conducted in the
+  operating point after `alterparam` and `reset` read as open in the AC analysis that followed, so
+  bit 7 of the stand-in drives its plates through behavioural conductances instead.

@@ -64,7 +64,8 @@ that the design carries and the bench or test that covers it.
      - serious
      - Settling time constant of 8 ns or less and DC gain of 76 dB or more at ss_hot, and at most
        10 fF across C_F in the layout.
-     - gain.chopped_db; the amplifier's DC gain and unity-gain frequency from the stability bench
+     - gain.chopped_db; the amplifier's DC gain and unity-gain frequency from the stability bench;
+       array.cf_extra_ff on the extracted array (signoff/cdac_array.toml)
    * - R8
      - Real 49.92 MHz edges in every bench put sign-off at 3.4 CPU-hours.
      - serious

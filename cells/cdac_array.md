@@ -3,7 +3,7 @@
 cdac_array holds every capacitor on the summing nodes and the circuits that drive their bottom plates.
 Each side has 255 DAC units in binary groups of 1 to 128, 128 feedback units and 32 units of C_F, all
 cap_mim_m3_1 of 5 x 5 um (about 54 fF) with the top plate on the summing node and each its own
-instance. 194 dummy units with both plates on avss fill the 32 x 32 grid that the layout will use.
+instance. 194 dummy units with both plates on avss fill the 32 x 32 grid of the layout.
 
 The bottom plates of the DAC are driven from VREF. Each bit has two inverters of L = 0.5 um, which
 delay it to meet the feedback chopper's edge, a pre-driver on avdd and a driver on vref scaled with
@@ -43,4 +43,83 @@ corner, development deck.
 
 Bit 0 to bit 6 lead bit 7 by up to 1.3 ns. At a mid-scale code, where every bit flips, the summing
 nodes move by up to 0.45 V for a few nanoseconds after a chopper edge in the whole-circuit bench, and
-the CCCA recovers inside the 20 ns blank.
+the CCCA recovers inside the 20 ns blank. These edges were taken with the estimated wiring. The
+extracted plates (Sign-off) are heavier, most of all bits 3 to 7 and the feedback units, and the
+edges have not yet been simulated on the extracted array.
+
+## Layout
+
+layout/cdac_array.tcl draws the block in Magic, and `make layout` writes build/layout/cdac_array.gds
+from it. The units sit on a grid of 32 x 32 sites at a pitch of 7.0 um across and 7.2 um up. Rows 0,
+1, 30 and 31 and columns 0 and 31 hold dummies only. Of the 28 rows between, half belong to each
+summing node in the pattern P N N P P N N P P N N P P N, counted outward from the centre and mirrored
+below it, so that both sides share the array's centre. A side has 420 sites for its 415 units and 5
+dummies.
+
+Each side is placed in pairs of sites that mirror each other through the centre of the array, so
+every group with an even count has its centroid on the centre. The pairs are taken in order of their
+distance from the centre. Bit 0 and a dummy take the nearest pair, bit 1 and bit 2 the next three,
+and the two farthest pairs are dummies. The pairs between are dealt to bits 3 to 7, C_FB and C_F by
+smooth weighted round robin, so that each of these groups spans every radius of the array.
+doc/cdac_array.png shows the result (`make plot`), each unit coloured by its group, P units full size
+and N units smaller, over the metal layers.
+
+| group | units per side | centroid from the array's centre (x, y) |
+|---|---|---|
+| bit 0 | 1 | P (3.5, 3.6) um, N (3.5, 10.8) um |
+| bits 1 to 7 | 2 to 128 | (0, 0) |
+| C_FB | 128 | (0, 0) |
+| C_F | 32 | (0, 0) |
+
+The bottom plate of a unit is metal 3 and reaches below the MIM in a tab, where a via drops to a
+metal 2 stub and from there to the metal 1 track of its net under the row. A track runs only from
+the side's spine to the farthest unit on it. The top plates of a row are contacted along their middle
+by one metal 4 strap, which ends on the metal 4 spine of its summing node. A dummy ties its top plate
+to its bottom plate off the strap.
+
+The V_A tracks run under the plates, where the metal 3 of the units shields them from the straps.
+In the gap between rows they coupled to the strap of the next row. An avss track lies under each
+strap where it crosses the gaps between units, and the V_A spines stand about 19 um out from the
+summing-node spines. Magic counts metal 4 over a MIM as capacitance to its bottom plate, about 0.98 fF
+on every active unit, so it scales C_DAC, C_FB and C_F alike and leaves their ratios alone. The array
+testbench therefore takes the unit from bit 7 and judges what C_F carries beyond 32 of them.
+
+The spines of the P nets stand on the left of the array and those of the N nets on the right. The
+bottom-plate drivers sit below the array, P under the left half and N under the right, with bit 7
+nearest its spine. The feedback chopper sits above the array: the level shifter, the pvdd buffers
+and the four transmission gates in one row of nmos and one of pmos, with their nets on metal 3 buses
+above them. The 1.8 V input inverter of the level shifter sits at the left end of that row in wells
+of its own, and avdd reaches it by a spine on the right that passes outside everything else. Every
+port is labelled on metal in the top cell. The block measures 278 x 311 um.
+
+## Sign-off
+
+`signoff run signoff/cdac_array.toml` checks the drawn block. The array row comes from
+benches/array.sp on the extracted netlist (capacitance only) at each corner, one figure for each
+summing node (P first).
+
+| check | result |
+|---|---|
+| DRC, KLayout deck of the PDK and Magic's full rules | no violation |
+| LVS against build/netlist/cdac_array.spice | 1178 devices and 27 ports match |
+| extracted wiring | 7726 fF |
+| planted fault (tests/faults/cf_wrong_side.patch) | caught by LVS and by the array row |
+
+| capacitance across C_F beyond 32 units (limit +-10 fF) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| P summing node | 0.92 fF | 1.15 fF | 0.89 fF | 0.91 fF |
+| N summing node | 0.27 fF | 0.49 fF | 0.24 fF | 0.26 fF |
+
+The extracted wiring on the plates is heavier than the schematic estimated, mostly in the tracks
+that cross the array to reach a group's farthest unit. The table compares the two (P and N sides
+alike within 40 fF, `signoff extract signoff/cdac_array.toml`).
+
+| net | estimated in the schematic | extracted |
+|---|---|---|
+| bit 0, 1, 2 plates | 3, 4, 5 fF | 66, 80, 104 fF |
+| bit 3, 4, 5 plates | 8, 15, 28 fF | 295, 368, 627 fF |
+| bit 6, 7 plates | 53, 104 fF | 661, 987 fF |
+| feedback plates | 300 fF | 1088 fF |
+| summing node | 200 fF | 553 fF |
+| V_A | 100 fF | 333 to 487 fF |
+| gon, goff | 50 fF | 54 fF |
