@@ -60,4 +60,4 @@ for name, colour in colours.items():
     view.insert_layer(view.end_layers(), properties)
 
 view.zoom_fit()
-view.save_image(png, 900, 1000)
+view.save_image(png, 720, 800)

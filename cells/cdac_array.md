@@ -61,8 +61,9 @@ every group with an even count has its centroid on the centre. The pairs are tak
 distance from the centre. Bit 0 and a dummy take the nearest pair, bit 1 and bit 2 the next three,
 and the two farthest pairs are dummies. The pairs between are dealt to bits 3 to 7, C_FB and C_F by
 smooth weighted round robin, so that each of these groups spans every radius of the array.
-doc/cdac_array.png shows the result (`make plot`), each unit coloured by its group, P units full size
-and N units smaller, over the metal layers.
+doc/cdac_array.png shows the result (`make plot`) over the metal layers. Bits 0 to 2 are white to
+grey, bits 3 to 7 yellow to dark red, C_FB blue and C_F green, with P units drawn full size and N
+units smaller.
 
 | group | units per side | centroid from the array's centre (x, y) |
 |---|---|---|
@@ -78,7 +79,7 @@ by one metal 4 strap, which ends on the metal 4 spine of its summing node. A dum
 to its bottom plate off the strap.
 
 The V_A tracks run under the plates, where the metal 3 of the units shields them from the straps.
-In the gap between rows they coupled to the strap of the next row. An avss track lies under each
+In the gap between rows they would couple to the strap of the next row. An avss track lies under each
 strap where it crosses the gaps between units, and the V_A spines stand about 19 um out from the
 summing-node spines. Magic counts metal 4 over a MIM as capacitance to its bottom plate, about 0.98 fF
 on every active unit, so it scales C_DAC, C_FB and C_F alike and leaves their ratios alone. The array
@@ -94,9 +95,9 @@ port is labelled on metal in the top cell. The block measures 278 x 311 um.
 
 ## Sign-off
 
-`signoff run signoff/cdac_array.toml` checks the drawn block. The array row comes from
-benches/array.sp on the extracted netlist (capacitance only) at each corner, one figure for each
-summing node (P first).
+`signoff run signoff/cdac_array.toml` (signoff 1.6c) checks the drawn block, and the figures below
+come from one such run. The array row comes from benches/array.sp on the extracted netlist
+(capacitance only, no mismatch) at each corner, one figure for each summing node (P first).
 
 | check | result |
 |---|---|
