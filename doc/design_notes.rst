@@ -251,3 +251,10 @@ Layout of the CDAC array
 - In the test of the array testbench, an ngspice voltage-controlled switch that conducted in the
   operating point after `alterparam` and `reset` read as open in the AC analysis that followed, so
   bit 7 of the stand-in drives its plates through behavioural conductances instead.
+- With the extracted array in place of the schematic, `signoff sim signoff/inucap.toml whole
+  --corner tt` did not finish within its 40 minutes (2390 s of CPU), while the schematic took 458 s.
+  Shortened copies of the deck, outside the project, ran the extracted array at nearly the speed of
+  the schematic with ngspice's default solver or without the sub-femtofarad couplings of the
+  extraction, and slowed down many times over with KLU from the supply ramp on. The whole, tone,
+  offset and gain testbenches select KLU. This stays open. A testbench that runs the extracted array
+  needs the default solver, or a check that KLU keeps its speed there.
