@@ -29,7 +29,7 @@ $(BUILD)/codes/whole.hex: benches/codes.py inucap/dsm.py
 
 layout: $(BUILD)/layout/cdac_array.gds
 
-# magic reads a stale .mag of the same name, so the folder is emptied first
+# the folder is emptied first, so that a failed run leaves no old layout behind
 $(BUILD)/layout/cdac_array.gds: layout/cdac_array.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \

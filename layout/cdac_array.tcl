@@ -103,8 +103,8 @@ proc bottom_net {row group} {
 }
 
 # track centres under each row, from the row's lower edge
-# V_A stays under the plates, because in the gap between rows it couples to the next row's strap.
-# The heavy tracks alternate with those of bits 0 to 2, which run in few rows, to keep them apart.
+# V_A stays under the plates, because in the gap between rows it couples to the next row's strap
+# the heavy tracks alternate with those of bits 0 to 2, which run in few rows, to keep them apart
 array set slot {bp1 0.35 va 0.85 bp2 1.35 bp6 1.85 bp3 2.35 bp5 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp4 6.4}
 
 proc track_key {net} {

@@ -1,5 +1,4 @@
-# Generates doc/cdac_array.png from build/layout/cdac_array.gds and the group map that the layout
-# script writes beside it (make plot). Run with: klayout -zz -rd gds=... -rd png=... -r layout/plot.py
+# generates doc/cdac_array.png (make plot) from the layout and the group map written beside it
 import os
 
 import pya
