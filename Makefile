@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes test whole signoff clean
+.PHONY: all netlists rtl codes test whole signoff startup-offset crossed clean
 
 all: netlists rtl codes
 
@@ -35,6 +35,14 @@ whole: all
 
 signoff: all
 	signoff run signoff/inucap.toml
+
+# 5 mV in series with one CCCA input, both signs; the threshold shift needs the schematic's device names
+startup-offset: all
+	signoff sim signoff/inucap.toml startup --schematic --corner tt,ss_cold --at input_offset=0.005,-0.005 --samples 0 -j 2 --out $(BUILD)/signoff/startup-offset
+
+# slow transistors with fast passives and the reverse, outside CI
+crossed: all
+	signoff sim benches/crossed.toml gain stability -j 2 --out $(BUILD)/signoff/crossed
 
 clean:
 	rm -rf $(BUILD)

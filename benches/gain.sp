@@ -1,4 +1,4 @@
-* gain: chopped CCCA gain for codes 135 and 120, eight chopper periods each
+* gain: chopped CCCA gain for codes 135 and 120, from the current that reaches the integrator
 
 .options klu
 
@@ -38,7 +38,7 @@ vspk spk 0 1.8
 rspkp spk outp 1
 rspkn spk outn 1
 
-* frame-rate controls, chop low in even frames
+* frame-rate controls as the logic sets them, chop low in even frames
 vchop chop_src 0 pulse(0 {vdd} {tf} {edge} {edge} {tf - edge} {2 * tf})
 vocha och_a_src 0 pulse(0 {vdd} {tm} {edge} {edge} {64 * tm - edge} {2 * tf})
 vochb och_b_src 0 pulse(0 {vdd} {tf + tm} {edge} {edge} {64 * tm - edge} {2 * tf})
@@ -50,25 +50,25 @@ rochb och_b_src och_b 100
 rsum sum_reset_src sum_reset 100
 rva va_reset_src va_reset 100
 
-* the DAC shows mid-scale until V_A is released, as the logic does, and the code from frame 3 on
-vlive live 0 pwl(0 0 {3.5 * tf} 0 {3.5 * tf + edge} 1)
+* both DAC halves hold 128 units until the frame after V_A is released, then the chopped code
+vlive live 0 pwl(0 0 {4 * tf} 0 {4 * tf + edge} 1)
 vphase phase 0 pulse(0 1 {tf} {edge} {edge} {tf - edge} {2 * tf})
-bdp7 dac_p7_src 0 v = {vdd} * (v(phase) + (v(live) * {b7} + (1 - v(live)) * 1) - 2 * v(phase) * (v(live) * {b7} + (1 - v(live)) * 1))
-bdn7 dac_n7_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b7} + (1 - v(live)) * 1) - 2 * v(phase) * (v(live) * {b7} + (1 - v(live)) * 1)))
-bdp6 dac_p6_src 0 v = {vdd} * (v(phase) + (v(live) * {b6} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b6} + (1 - v(live)) * 0))
-bdn6 dac_n6_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b6} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b6} + (1 - v(live)) * 0)))
-bdp5 dac_p5_src 0 v = {vdd} * (v(phase) + (v(live) * {b5} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b5} + (1 - v(live)) * 0))
-bdn5 dac_n5_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b5} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b5} + (1 - v(live)) * 0)))
-bdp4 dac_p4_src 0 v = {vdd} * (v(phase) + (v(live) * {b4} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b4} + (1 - v(live)) * 0))
-bdn4 dac_n4_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b4} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b4} + (1 - v(live)) * 0)))
-bdp3 dac_p3_src 0 v = {vdd} * (v(phase) + (v(live) * {b3} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b3} + (1 - v(live)) * 0))
-bdn3 dac_n3_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b3} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b3} + (1 - v(live)) * 0)))
-bdp2 dac_p2_src 0 v = {vdd} * (v(phase) + (v(live) * {b2} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b2} + (1 - v(live)) * 0))
-bdn2 dac_n2_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b2} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b2} + (1 - v(live)) * 0)))
-bdp1 dac_p1_src 0 v = {vdd} * (v(phase) + (v(live) * {b1} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b1} + (1 - v(live)) * 0))
-bdn1 dac_n1_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b1} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b1} + (1 - v(live)) * 0)))
-bdp0 dac_p0_src 0 v = {vdd} * (v(phase) + (v(live) * {b0} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b0} + (1 - v(live)) * 0))
-bdn0 dac_n0_src 0 v = {vdd} * (1 - (v(phase) + (v(live) * {b0} + (1 - v(live)) * 0) - 2 * v(phase) * (v(live) * {b0} + (1 - v(live)) * 0)))
+bdp7 dac_p7_src 0 v = {vdd} * (v(live) * abs({b7} - v(phase)) + 1 - v(live))
+bdn7 dac_n7_src 0 v = {vdd} * (v(live) * (1 - abs({b7} - v(phase))) + 1 - v(live))
+bdp6 dac_p6_src 0 v = {vdd} * v(live) * abs({b6} - v(phase))
+bdn6 dac_n6_src 0 v = {vdd} * v(live) * (1 - abs({b6} - v(phase)))
+bdp5 dac_p5_src 0 v = {vdd} * v(live) * abs({b5} - v(phase))
+bdn5 dac_n5_src 0 v = {vdd} * v(live) * (1 - abs({b5} - v(phase)))
+bdp4 dac_p4_src 0 v = {vdd} * v(live) * abs({b4} - v(phase))
+bdn4 dac_n4_src 0 v = {vdd} * v(live) * (1 - abs({b4} - v(phase)))
+bdp3 dac_p3_src 0 v = {vdd} * v(live) * abs({b3} - v(phase))
+bdn3 dac_n3_src 0 v = {vdd} * v(live) * (1 - abs({b3} - v(phase)))
+bdp2 dac_p2_src 0 v = {vdd} * v(live) * abs({b2} - v(phase))
+bdn2 dac_n2_src 0 v = {vdd} * v(live) * (1 - abs({b2} - v(phase)))
+bdp1 dac_p1_src 0 v = {vdd} * v(live) * abs({b1} - v(phase))
+bdn1 dac_n1_src 0 v = {vdd} * v(live) * (1 - abs({b1} - v(phase)))
+bdp0 dac_p0_src 0 v = {vdd} * v(live) * abs({b0} - v(phase))
+bdn0 dac_n0_src 0 v = {vdd} * v(live) * (1 - abs({b0} - v(phase)))
 rdp7 dac_p7_src dac_p7 100
 rdp6 dac_p6_src dac_p6 100
 rdp5 dac_p5_src dac_p5 100
@@ -107,27 +107,39 @@ cvintp vint_p 0 1p
 cvintn vint_n 0 1p
 ccmp cmp_out 0 5f
 
-* demodulation weight as the integrator sees it: +1 straight, -1 crossed, 0 blanked
-vwa wa 0 pulse(0 1 {tm} {edge} {edge} {64 * tm - edge} {2 * tf})
-vwb wb 0 pulse(0 1 {tf + tm} {edge} {edge} {64 * tm - edge} {2 * tf})
-bdemod demod 0 v = (v(xcore.va_p) - v(xcore.va_n)) * (v(wa) - v(wb))
-rdemod demod 0 1meg
+* the voltage across each R_in is its current times R_in, and it vanishes while the chopper switches
+* are open, so the sign of the phase only has to flip somewhere inside the blank
+vsign sign 0 pulse(1 -1 {tf + tm / 2} {edge} {edge} {tf - edge} {2 * tf})
+bcurrent current 0 v = v(sign) * (v(xcore.va_p) - v(xcore.xint.rin_p) - v(xcore.va_n) + v(xcore.xint.rin_n))
+rcurrent current 0 1meg
+bva va 0 v = v(xcore.va_p) - v(xcore.va_n)
+rva_load va 0 1meg
 
 .control
-save demod
+save current va
 let t_stop = 24 * tf
 let from = 8 * tf
 let to = 24 * tf
 tran 10n $&t_stop
-meas tran va_135 avg v(demod) from = $&from to = $&to
+meas tran current_135 avg v(current) from = $&from to = $&to
+meas tran va_135 avg v(va) from = $&from to = $&to
 alterparam flip = 1
 reset
 tran 10n $&t_stop
-meas tran va_120 avg v(demod) from = $&from to = $&to
+meas tran current_120 avg v(current) from = $&from to = $&to
+meas tran va_120 avg v(va) from = $&from to = $&to
+
+* a swing of the wrong sign is a swapped phase, which would invert the class-D loop
 let dac_step = 1.8 * 30 / 255
-let chopped_db = 20 * log10(abs(tran1.va_135 - va_120) / dac_step)
-let offset_mv = 1000 * (tran1.va_135 + va_120) / 2
-print chopped_db offset_mv
+let swing = tran1.current_135 - current_120
+let chopped_db = -99
+if swing > 0
+  let chopped_db = 20 * log10(swing / dac_step)
+end
+let offset_mv = 1000 * (tran1.current_135 + current_120) / 2
+let va_dc_135_mv = 1000 * tran1.va_135
+let va_dc_120_mv = 1000 * va_120
+print chopped_db offset_mv va_dc_135_mv va_dc_120_mv
 .endc
 
 .end

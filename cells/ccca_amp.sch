@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 760 300 0 0 {name=lMCNg lab=cascode_bias}
 C {devices/lab_pin.sym} 800 330 2 0 {name=lMCNs lab=cascode_n}
 C {devices/lab_pin.sym} 800 300 2 0 {name=lMCNb lab=avss}
 T {matches MCP} 720 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=MLP L=4 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=MLP L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 330 2 0 {name=lMLPd lab=stage1_p}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=lMLPg lab=load_bias}
 C {devices/lab_pin.sym} 1060 270 2 0 {name=lMLPs lab=avdd}
 C {devices/lab_pin.sym} 1060 300 2 0 {name=lMLPb lab=avdd}
-T {4.5 x MPB, low gm for noise} 980 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MLN L=4 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 x MPB, low gm for noise} 980 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MLN L=4 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 330 2 0 {name=lMLNd lab=stage1_n}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=lMLNg lab=load_bias}
 C {devices/lab_pin.sym} 1320 270 2 0 {name=lMLNs lab=avdd}
@@ -292,12 +292,18 @@ C {devices/lab_pin.sym} 1280 1800 0 0 {name=lMRSNg lab=sum_reset_hv}
 C {devices/lab_pin.sym} 1320 1830 2 0 {name=lMRSNs lab=vcm}
 C {devices/lab_pin.sym} 1320 1800 2 0 {name=lMRSNb lab=avss}
 T {matches MRSP} 1240 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1800 0 0 {name=MRA L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1770 2 0 {name=lMRAd lab=va_p}
-C {devices/lab_pin.sym} 1540 1800 0 0 {name=lMRAg lab=va_reset_hv}
-C {devices/lab_pin.sym} 1580 1830 2 0 {name=lMRAs lab=va_n}
-C {devices/lab_pin.sym} 1580 1800 2 0 {name=lMRAb lab=avss}
-T {va short, 600 Ohm} 1500 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1800 0 0 {name=MRFP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1770 2 0 {name=lMRFPd lab=va_n}
+C {devices/lab_pin.sym} 1540 1800 0 0 {name=lMRFPg lab=va_reset_hv}
+C {devices/lab_pin.sym} 1580 1830 2 0 {name=lMRFPs lab=sum_p}
+C {devices/lab_pin.sym} 1580 1800 2 0 {name=lMRFPb lab=avss}
+T {45 to 90k, C_F still rules the loop above 2 MHz} 1500 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1800 0 0 {name=MRFN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1770 2 0 {name=lMRFNd lab=va_p}
+C {devices/lab_pin.sym} 1800 1800 0 0 {name=lMRFNg lab=va_reset_hv}
+C {devices/lab_pin.sym} 1840 1830 2 0 {name=lMRFNs lab=sum_n}
+C {devices/lab_pin.sym} 1840 1800 2 0 {name=lMRFNb lab=avss}
+T {matches MRFP} 1760 1850 0 0 0.2 0.2 {}
 T {wire estimates} -60 2010 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 2100 0 0 {name=CWSP m=1 value=20f}
 C {devices/lab_pin.sym} 0 2070 2 0 {name=lCWSPp lab=sum_p}
@@ -323,6 +329,52 @@ C {devices/capa.sym} 1300 2100 0 0 {name=CWON m=1 value=10f}
 C {devices/lab_pin.sym} 1300 2070 2 0 {name=lCWONp lab=stage1_n}
 C {devices/lab_pin.sym} 1300 2130 2 0 {name=lCWONm lab=avss}
 T {10 fF, Miller node} 1240 2150 0 0 0.2 0.2 {}
+T {slow common-mode trim} -60 2310 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MG1 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=lMG1d lab=trim_mirror}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=lMG1g lab=cm_sense}
+C {devices/lab_pin.sym} 20 2430 2 0 {name=lMG1s lab=trim_tail}
+C {devices/lab_pin.sym} 20 2400 2 0 {name=lMG1b lab=avss}
+T {20 um2, little load on cm_sense} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=MG2 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2370 2 0 {name=lMG2d lab=cm_trim}
+C {devices/lab_pin.sym} 240 2400 0 0 {name=lMG2g lab=vcm}
+C {devices/lab_pin.sym} 280 2430 2 0 {name=lMG2s lab=trim_tail}
+C {devices/lab_pin.sym} 280 2400 2 0 {name=lMG2b lab=avss}
+T {matches MG1} 200 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=MGT L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2370 2 0 {name=lMGTd lab=trim_tail}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=lMGTg lab=ib}
+C {devices/lab_pin.sym} 540 2430 2 0 {name=lMGTs lab=avss}
+C {devices/lab_pin.sym} 540 2400 2 0 {name=lMGTb lab=avss}
+T {half unit, 5 uA} 460 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=MGD L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2430 2 0 {name=lMGDd lab=trim_mirror}
+C {devices/lab_pin.sym} 760 2400 0 0 {name=lMGDg lab=trim_mirror}
+C {devices/lab_pin.sym} 800 2370 2 0 {name=lMGDs lab=avdd}
+C {devices/lab_pin.sym} 800 2400 2 0 {name=lMGDb lab=avdd}
+T {long for output resistance} 720 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=MGM L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2430 2 0 {name=lMGMd lab=cm_trim}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=lMGMg lab=trim_mirror}
+C {devices/lab_pin.sym} 1060 2370 2 0 {name=lMGMs lab=avdd}
+C {devices/lab_pin.sym} 1060 2400 2 0 {name=lMGMb lab=avdd}
+T {matches MGD} 980 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2400 0 0 {name=CTR W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2370 2 0 {name=lCTRt lab=cm_trim}
+C {devices/lab_pin.sym} 1300 2430 2 0 {name=lCTRb lab=avss}
+T {1.5 pF, slow path under the cm crossover} 1240 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2400 0 0 {name=MTT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2370 2 0 {name=lMTTd lab=cmfb_out}
+C {devices/lab_pin.sym} 1540 2400 0 0 {name=lMTTg lab=cm_trim}
+C {devices/lab_pin.sym} 1580 2430 2 0 {name=lMTTs lab=trim_source}
+C {devices/lab_pin.sym} 1580 2400 2 0 {name=lMTTb lab=avss}
+T {0 to 15 uA into the cmfb diode} 1500 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 2400 0 0 {name=RTS W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 2370 2 0 {name=lRTSp lab=trim_source}
+C {devices/lab_pin.sym} 1820 2430 2 0 {name=lRTSm lab=avss}
+C {devices/lab_pin.sym} 1800 2400 0 0 {name=lRTSb lab=avss}
+T {50k, sets the slow transconductance} 1760 2450 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=sum_p}
 C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=sum_n}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=va_p}

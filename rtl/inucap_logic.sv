@@ -67,18 +67,19 @@ module inucap_logic (
     wire ramp_next = calibrating && !frame[0] && frame != 4'(CAL_END);
 
     // chopper and DAC, switched together at count 0
-    // the DAC stays at mid-scale until V_A is released, because the resets store whatever it shows on C_F
-    wire [7:0] dac_code = frame >= 4'(VA_RELEASE) ? code : 8'h80;
+    // both halves show 128 units until V_A is released, because the loop reset stores on C_F whatever
+    // difference the DAC shows, and complementary halves always differ by one unit
+    wire dac_live = frame >= 4'(VA_RELEASE);
 
     always_ff @(posedge mclk or negedge reset_n)
         if (!reset_n) begin
             chop  <= 1'b0;
             dac_p <= 8'h80;
-            dac_n <= 8'h7f;
+            dac_n <= 8'h80;
         end else if (frame_start) begin
             chop  <= ~chop;
-            dac_p <= chop ? dac_code : ~dac_code;
-            dac_n <= chop ? ~dac_code : dac_code;
+            dac_p <= !dac_live ? 8'h80 : chop ? code : ~code;
+            dac_n <= !dac_live ? 8'h80 : chop ? ~code : code;
         end
 
     // output chopper with the blank at count 0
@@ -94,7 +95,7 @@ module inucap_logic (
             och_b <= chop;
         end
 
-    // amplifier resets, the summing nodes one frame before V_A
+    // amplifier resets, the summing nodes one frame before the loop across C_F
     always_ff @(posedge mclk or negedge reset_n)
         if (!reset_n) begin
             sum_reset <= 1'b1;

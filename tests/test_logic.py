@@ -47,4 +47,12 @@ def test_logic_bench_catches_a_decision_before_vint_settles(tmp_path):
 
 
 def test_logic_bench_catches_a_dac_live_during_reset(tmp_path):
-    assert mutant_failures(tmp_path, "frame >= 4'(VA_RELEASE) ? code : 8'h80", "code") > 0
+    assert mutant_failures(tmp_path, "wire dac_live = frame >= 4'(VA_RELEASE);", "wire dac_live = 1'b1;") > 0
+
+
+def test_logic_bench_catches_complementary_dac_halves_in_reset(tmp_path):
+    assert mutant_failures(tmp_path, "dac_n <= 8'h80;\n", "dac_n <= 8'h7f;\n") > 0
+
+
+def test_logic_bench_catches_a_loop_reset_released_with_the_summing_nodes(tmp_path):
+    assert mutant_failures(tmp_path, "localparam int VA_RELEASE = 2;", "localparam int VA_RELEASE = 1;") > 0

@@ -48,21 +48,34 @@ module inucap_logic_tb;
     always @(posedge cmp_clk)
         if ($realtime - ramp_end < 90.0) fail("comparator clock less than 90 ns after the ramp");
 
-    // output chopper
+    // output chopper and the complementary DAC halves once the code is live
+    logic dac_live = 1'b0;
     always @(posedge mclk) begin
         #1;
         if (och_a && och_b) fail("both output chopper phases closed");
         if ((och_a || och_b) && !cal_done) fail("output chopper closed during calibration");
         if ((och_a || och_b) && (ramp_en || int_reset)) fail("output chopper closed with a calibration switch");
-        if (dac_n !== ~dac_p) fail("dac_n is not the complement of dac_p");
+        if (dac_live && dac_n !== ~dac_p) fail("dac_n is not the complement of dac_p");
     end
 
-    // frame timing: chop, dac and blank move together; mid-scale until the V_A short has opened
+    // frame timing: chop, dac and blank move together; 128 units on both halves until V_A is released
     logic [7:0] expected_code;
+    logic expected_live;
     logic va_released = 1'b0;
     always @(negedge va_reset) va_released = 1'b1;
-    always @(posedge sum_reset) va_released = 1'b0;
-    always @(posedge mclk) expected_code <= va_released ? code : 8'h80;
+    always @(posedge sum_reset) begin
+        va_released = 1'b0;
+        dac_live = 1'b0;
+    end
+    always @(posedge mclk) begin
+        expected_code <= code;
+        expected_live <= va_released;
+    end
+    always @(posedge mclk) begin
+        #1;
+        if (!va_released && (dac_p !== 8'h80 || dac_n !== 8'h80))
+            fail($sformatf("dac halves %h and %h before V_A is released", dac_p, dac_n));
+    end
     int edges_since_chop;
     logic chop_last;
     logic chop_seen;
@@ -71,7 +84,9 @@ module inucap_logic_tb;
         if (chop !== chop_last) begin
             if (chop_seen && edges_since_chop != 65) fail($sformatf("chop toggled after %0d mclk periods", edges_since_chop));
             if (och_a || och_b) fail("integrator input closed in the blanking period");
-            if (dac_p !== (chop ? ~expected_code : expected_code)) fail("dac bits not loaded with the chop edge");
+            if (expected_live && dac_p !== (chop ? ~expected_code : expected_code)) fail("dac bits not loaded with the chop edge");
+            if (!expected_live && {dac_p, dac_n} !== 16'h8080) fail("dac left its reset state before V_A was released");
+            dac_live = expected_live;
             edges_since_chop = 0;
         end
         edges_since_chop++;
@@ -102,8 +117,12 @@ module inucap_logic_tb;
         if (cal_en || ramp_en || int_reset) fail("calibration switches left on");
     endtask
 
-    // va_reset is released after sum_reset
-    always @(negedge va_reset) if (sum_reset) fail("V_A short opened before the summing nodes");
+    // the loop across C_F is released a frame after the summing nodes
+    realtime sum_release;
+    always @(negedge sum_reset) sum_release = $realtime;
+    always @(negedge va_reset)
+        if (sum_reset || $realtime - sum_release < 64.5 * MCLK_PERIOD)
+            fail("loop reset released less than a frame after the summing nodes");
 
     initial begin
         chop_last = 1'b0;
