@@ -165,6 +165,7 @@ meas ac phase_int find ph_int at = ugf_int
 meas ac phase_int_cm find ph_int_cm at = ugf_int_cm
 meas ac ccca_amp_ugf when db_amp = 0 fall = last
 meas ac ccca_amp_db find db_amp at = 1e3
+meas ac ccca_cm_loop_db find db_ccca_cm at = 1e3
 
 * margin is the distance of the crossing's phase from -180 degrees, which holds where an inner loop turns the phase below the crossing
 let ccca_pm_deg = 180 - abs(phase_ccca)
@@ -173,7 +174,7 @@ let integrator_pm_deg = 180 - abs(phase_int)
 let integrator_cm_pm_deg = 180 - abs(phase_int_cm)
 let ccca_loop_mhz = ugf_ccca / 1e6
 let ccca_amp_ugf_mhz = ccca_amp_ugf / 1e6
-print ccca_pm_deg ccca_cm_pm_deg integrator_pm_deg integrator_cm_pm_deg ccca_loop_mhz ccca_amp_ugf_mhz ccca_amp_db
+print ccca_pm_deg ccca_cm_pm_deg integrator_pm_deg integrator_cm_pm_deg ccca_loop_mhz ccca_amp_ugf_mhz ccca_amp_db ccca_cm_loop_db
 .endc
 
 .end

@@ -147,6 +147,61 @@ saturates the output at 1.71 V. The pseudo-resistors would drain that charge onl
 milliseconds. The logic now holds the DAC at mid-scale until the V_A short has opened, and the gain
 bench does the same, which gave 17.89 dB at ss_hot.
 
+Mid-scale still left one unit between the complementary halves (128 against 127 units on VREF),
+and the reset stores that unit on C_F as 1.8 V / 32, or 56 mV, of unchopped DC on V_A. That is more
+than the half of 0.1 Vpp that the swing budget gives the chopped offset. Both halves now show 128
+units until the frame after V_A is released, in the logic and in the gain and startup benches.
+
+Unchopped DC on V_A
+-------------------
+
+In the gain bench at tt without mismatch, V_A held +0.14 V of DC at code 120, which the integrator
+saw as a 384 kHz square. With V_A saved in that bench, the DC was set in the frame between the
+release of the summing nodes and that of the V_A short, and it stayed constant to the end of the
+run, so neither the pseudo-resistors at large swing nor charge at the chopper edges added to it. In
+that frame the amplifier ran open loop, and about 2 mV between the summing nodes drove its output
+stage against the 600 Ohm short, which held V_A near 0.17 V. Opening the short stored that on C_F.
+The short was replaced by two switches that close the loop across C_F (va_n to sum_p and va_p to
+sum_n), so the amplifier stays in closed loop through the whole reset and C_F holds only its offset
+when the switches open. The gain bench prints the DC as va_dc_135_mv and va_dc_120_mv, 0.03 to
+0.14 mV at the four corners on the schematic.
+
+Common mode of the CCCA under mismatch
+--------------------------------------
+
+The first 30-seed run of the startup bench at tt missed 5 us in 18 samples, each because V_A's
+common mode stayed more than 20 mV from vcm to the end of the window (30 mV in sample 4). The
+common-mode feedback acted only through the 10 uA share of the loads, driven by a degenerated pair
+whose transconductance is too low to absorb the few microamperes by which mismatch sets the fixed
+loads and the tail apart. A slow OTA now integrates the same error on 1.5 pF and adds up to 15 uA to
+the current of the common-mode diode, which raises the common-mode loop gain at 1 kHz to 64 to 70 dB.
+The fixed loads went from 4.5 to 4 units to leave it room. The 30 seeds then started in 0.64 to
+0.98 us.
+
+The first version of that OTA had a 160 um2 input pair, whose gate capacitance loaded the sensing
+node (bypassed by only 0.1 pF per side) and took the common-mode margin to 51 degrees at tt and 45
+at ff_cold in the stability bench. The pair is 20 um2 now, and the margin is 67.3 to 72.5 degrees.
+
+Chopped gain through the integrator's input
+-------------------------------------------
+
+The gain bench used to multiply V_A by exact 64-MCLK windows of its own, so the circuit's blank never
+entered the figure. It now averages the voltage across each R_in, which is zero while the chopper
+switches are open, with a sign that flips in the middle of the blank. That voltage is not quite
+zero in the blank. The capacitance at the switch end of R_in follows V_A's chopper step through R_in
+with a time constant of a few nanoseconds, and half the step is still across R_in in the middle of
+the blank. The current that charges it reaches the virtual ground when the switch closes. At tt the
+figure is 17.784 dB against the 17.891 dB of the old window, and most of the difference is the
+output chopper switch in series with R_in, which the time-constant trim absorbs in closed loop.
+
+Chopper edges in the start-up window
+------------------------------------
+
+The startup bench first read its whole window as start-up, because after the DAC went live every
+chopper edge moved V_A's common mode by up to 70 mV for a few nanoseconds inside the blank. Each
+common-mode error is judged through a low-pass of two MCLK periods, which a start-up failure of
+microseconds still passes.
+
 Integrator and comparator
 -------------------------
 
@@ -185,11 +240,12 @@ whose time constant is already 3.2 % short.
 Start-up with an input offset
 -----------------------------
 
-With 5 mV in series with one CCCA input (whole bench at tt, outside CI), V_A is held at 93 mV
-differential by the reset short and its common mode sits 45 mV above vcm until the short opens two
-frames after reset. The start-up figure, judged between the end of the supply ramp and the release
-of reset, then misses 5 us. After release V_A swung between -74 and +38 mV, so the short does keep
-V_A off the rails. The whole bench runs without mismatch, so no row holds this case yet.
+With 5 mV in series with one CCCA input (whole bench at tt, outside CI), V_A was held at 93 mV
+differential by the reset short and its common mode sat 45 mV above vcm until the short opened two
+frames after reset, because the amplifier ran open loop against the short. With the loop closed
+across C_F during reset the common mode stays in place. The startup bench (make startup-offset)
+gives 0.67 us at tt and 1.39 us at ss_cold for +5 mV and -5 mV, and V_A starts 5.0 mV from zero after
+release, the offset itself, on the schematic.
 
 Testbench
 ---------

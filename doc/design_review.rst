@@ -93,10 +93,11 @@ that the design carries and the bench or test that covers it.
      - Held in reset, the CCCA runs open loop, so 2 mV of its own offset rails V_A, C_F stores that
        voltage and it stays railed for milliseconds after calibration.
      - serious
-     - A switch shorts V_A+ to V_A- during reset and opens one frame after the summing-node
-       switches, and the DAC stays at mid-scale until then.
-     - the logic testbench (release order); one run of the whole bench at tt with 5 mV in series
-       with one CCCA input, outside CI, in which V_A swung between -74 and +38 mV after release
+     - During reset two switches close the loop across C_F (va_n to sum_p, va_p to sum_n) instead of
+       shorting V_A, so the amplifier never runs open loop. They open one frame after the
+       summing-node switches, and both DAC halves show 128 units until then.
+     - startup.startup_us at every corner and under mismatch; make startup-offset with 5 mV of either
+       sign at tt and ss_cold; the release order in the logic testbench
    * - S2
      - At ss_cold a 1.8 V transmission gate near mid-supply barely conducts (32 kOhm at 0.9 V in
        simulation), so the output chopper's resistance would follow the signal.
@@ -105,3 +106,24 @@ that the design carries and the bench or test that covers it.
        (610 Ohm at 0.9 V, ss_cold). The output chopper and the blanking sit at the integrator's
        virtual grounds, where the switch resistance does not follow the signal.
      - the gain and whole benches at every corner
+   * - R12
+     - The gain row multiplied V_A by exact 64-MCLK windows of the bench, so a blank of two MCLK
+       periods in the circuit (-0.14 dB) still printed 17.89 dB.
+     - serious
+     - The gain bench averages the voltage across each R_in, the current that the integrator
+       receives through its own chopper and blank, with a sign that flips inside the blank.
+     - gain.chopped_db at every corner; the planted blank of two MCLK periods, which fails the row
+   * - R13
+     - V_A held about -0.21 V of DC in the whole bench and +0.14 V in the gain bench, against 0.1 Vpp
+       in the swing budget, and the integrator saw it as a 384 kHz square.
+     - serious
+     - The source was the V_A short, released while the amplifier ran open loop against it. The loop
+       is now closed across C_F during reset, and the DAC halves are equal until release.
+     - gain.va_dc_135_mv and gain.va_dc_120_mv within 50 mV at every corner
+   * - R15
+     - With 5 mV in series with one CCCA input the output common mode sat 45 mV off vcm until the V_A
+       short opened, so start-up would miss 5 us under mismatch.
+     - serious
+     - The loop across C_F keeps the amplifier closed during reset, and a slow common-mode OTA holds
+       the output common mode within a few millivolts of vcm under mismatch.
+     - startup.startup_us, 30 seeds at tt; make startup-offset
