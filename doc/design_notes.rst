@@ -189,8 +189,8 @@ The gain bench used to multiply V_A by exact 64-MCLK windows of its own, so the 
 entered the figure. It now averages the voltage across each R_in, which is zero while the chopper
 switches are open, with a sign that flips in the middle of the blank. That voltage is not quite
 zero in the blank. The capacitance at the switch end of R_in follows V_A's chopper step through R_in
-with a time constant of a few nanoseconds, and half the step is still across R_in in the middle of
-the blank. The current that charges it reaches the virtual ground when the switch closes. At tt the
+with a time constant of a few nanoseconds, and about a quarter of the step is still across R_in in
+the middle of the blank. The current that charges it reaches the virtual ground when the switch closes. At tt the
 figure is 17.784 dB against the 17.891 dB of the old window, and most of the difference is the
 output chopper switch in series with R_in, which the time-constant trim absorbs in closed loop.
 
