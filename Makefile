@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes layout plot test whole signoff clean
+.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed clean
 
 all: netlists rtl codes layout
 
@@ -48,6 +48,16 @@ whole: all
 
 signoff: all
 	signoff run signoff/inucap.toml
+
+# 5 mV in series with one CCCA input, both signs; the threshold shift needs the schematic's device names
+startup-offset: all
+	signoff sim signoff/inucap.toml startup --schematic --corner tt,ss_cold --at input_offset=0.005,-0.005 --samples 0 -j 2 --out $(BUILD)/signoff/startup-offset
+
+# transistors crossed against passives, supply and temperature, outside CI
+CROSSED := ss_cold_low,ff_hot_high,sf_cold_high,fs_hot_low
+
+crossed: all
+	signoff sim signoff/crossed/inucap_crossed.toml gain stability startup --corner $(CROSSED) -j 2 --out $(BUILD)/signoff/crossed
 
 clean:
 	rm -rf $(BUILD)
