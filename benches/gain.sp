@@ -1,7 +1,5 @@
 * gain: chopped CCCA gain for codes 135 and 120, from the current that reaches the integrator
 
-.options klu
-
 .include ../spice/inucap_core.spice
 
 .param tm = {1 / 49.92e6}
@@ -115,14 +113,31 @@ rcurrent current 0 1meg
 bva va 0 v = v(xcore.va_p) - v(xcore.va_n)
 rva_load va 0 1meg
 
+* the chopper switch in series with each R_in divides V_A too, but the trim takes it into the time
+* constant, so the gain is scaled by the path's resistance over R_in, read in a straight frame
+bpath_p path_p 0 v = v(xcore.va_p) - v(xcore.xint.vg_p)
+brin_p rin_p 0 v = v(xcore.va_p) - v(xcore.xint.rin_p)
+bpath_n path_n 0 v = v(xcore.va_n) - v(xcore.xint.vg_n)
+brin_n rin_n 0 v = v(xcore.va_n) - v(xcore.xint.rin_n)
+rpath_p path_p 0 1meg
+rrin_p rin_p 0 1meg
+rpath_n path_n 0 1meg
+rrin_n rin_n 0 1meg
+
 .control
-save current va
+save current va path_p rin_p path_n rin_n
 let t_stop = 24 * tf
 let from = 8 * tf
 let to = 24 * tf
 tran 10n $&t_stop
 meas tran current_135 avg v(current) from = $&from to = $&to
 meas tran va_135 avg v(va) from = $&from to = $&to
+let straight_from = from + 8 * tm
+let straight_to = from + 56 * tm
+meas tran path_p_135 avg v(path_p) from = $&straight_from to = $&straight_to
+meas tran rin_p_135 avg v(rin_p) from = $&straight_from to = $&straight_to
+meas tran path_n_135 avg v(path_n) from = $&straight_from to = $&straight_to
+meas tran rin_n_135 avg v(rin_n) from = $&straight_from to = $&straight_to
 alterparam flip = 1
 reset
 tran 10n $&t_stop
@@ -131,14 +146,16 @@ meas tran va_120 avg v(va) from = $&from to = $&to
 
 * a swing of the wrong sign is a swapped phase, which would invert the class-D loop
 let dac_step = 1.8 * 30 / 255
-let swing = tran1.current_135 - current_120
+let path_ratio = (tran1.path_p_135 / tran1.rin_p_135 + tran1.path_n_135 / tran1.rin_n_135) / 2
+let swing = (tran1.current_135 - current_120) * path_ratio
 let chopped_db = -99
 if swing > 0
   let chopped_db = 20 * log10(swing / dac_step)
 end
-let offset_mv = 1000 * (tran1.current_135 + current_120) / 2
+let offset_mv = 1000 * (tran1.current_135 + current_120) / 2 * path_ratio
 let va_dc_135_mv = 1000 * tran1.va_135
 let va_dc_120_mv = 1000 * va_120
+print path_ratio
 print chopped_db offset_mv va_dc_135_mv va_dc_120_mv
 .endc
 

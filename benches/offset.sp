@@ -1,7 +1,5 @@
 * offset: the input that nulls the integrator's mean slope between codes 127 and 128
 
-.options klu
-
 .include ../spice/inucap_core.spice
 
 .param tm = {1 / 49.92e6}

@@ -1,7 +1,5 @@
 * startup: supply ramp, reset and the release of the summing nodes and of the loop across C_F
 
-.options klu
-
 .include ../spice/inucap_core.spice
 
 .param tm = {1 / 49.92e6}

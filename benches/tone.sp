@@ -1,7 +1,5 @@
 * tone: closed loop at -1 dBFS near 20 kHz, speaker amplitude over two coherent periods
 
-.options klu
-
 .include ../spice/inucap_core.spice
 .include classd_loop.spice
 .include ../build/codes/tone.spice

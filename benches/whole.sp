@@ -1,7 +1,5 @@
 * whole: supply ramp, reset, calibration, time constant, closed-loop step and power
 
-.options klu
-
 .include ../spice/inucap_core.spice
 .include classd_loop.spice
 .include ../build/codes/whole.spice
