@@ -48,11 +48,21 @@ Bintegral 0 integral I={v(closed)*k_integral*v(error)}
 Cintegral integral 0 1 IC=0
 Bmodulation modulation 0 V={v(closed)*(k_proportional*v(error)+v(integral))}
 
+* common-mode damping
+* both bridges move their duty together against the filter's common-mode current, which acts as
+* r_damping in series with it, because only the 0.1 Ohm switches damp the common mode (Q near 18 at
+* 88 kHz) and every pulse whose position shifts kicks it. The differential duty is left alone.
+Bcm_sense cm_sense 0 V={(v(outp)+v(outn))/2}
+Ccm_rate cm_sense cm_rate 1n IC={supply/2}
+Rcm_rate cm_rate 0 {tau_rate/1n}
+.param r_damping={sqrt(inductance/capacitance)} tau_rate=0.16e-6
+Bcm_shift cm_shift 0 V={r_damping*capacitance/tau_rate*v(cm_rate)/(supply/2)}
+
 * three-level pwm
 * a PULSE with zero width inside a subcircuit loses its fall time in ngspice 45, so the triangle is a PWL
 Vtriangle triangle 0 PWL(0 {-triangle_peak} {0.5/f_pwm} {triangle_peak} {1/f_pwm} {-triangle_peak}) r=0
-Bgate_p gate_p 0 V={0.5+0.5*tanh((v(modulation)-v(triangle))/edge)}
-Bgate_n gate_n 0 V={0.5+0.5*tanh((-v(modulation)-v(triangle))/edge)}
+Bgate_p gate_p 0 V={0.5+0.5*tanh((v(modulation)-v(cm_shift)-v(triangle))/edge)}
+Bgate_n gate_n 0 V={0.5+0.5*tanh((-v(modulation)-v(cm_shift)-v(triangle))/edge)}
 Bdrive_p drive_p 0 V={supply*v(gate_p)}
 Bdrive_n drive_n 0 V={supply*v(gate_n)}
 Rswitch_p drive_p bridge_p 0.1

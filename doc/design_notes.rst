@@ -314,3 +314,23 @@ Layout of the CDAC array
   extraction, and slowed down many times over with KLU from the supply ramp on. The whole, tone,
   offset and gain testbenches select KLU. This stays open. A testbench that runs the extracted array
   needs the default solver, or a check that KLU keeps its speed there.
+
+Common mode of the testbench's filter
+-------------------------------------
+
+After the CCCA's reset was reworked, the speaker's common mode in the whole testbench moved by 45
+to 48 mV after reset on the schematic (tt, ss_cold, ff_cold), against the 50 mV that voids a run,
+and at tt with the extracted array it rang at 88 kHz with a growing amplitude of up to 29.6 mV. The
+filter's common mode is damped only by the 0.1 Ohm switches (Q near 18), and every shift of a pulse
+edge of the three-level PWM kicks it. The same loop with an ideal stand-in for the IP in ngspice rang
+by 15 mV with a decay of many cycles. The testbench's PWM now moves the duty of both bridges together
+against the filter's common-mode current, which acts as 1.8 Ohm in series with the common mode and
+leaves the differential duty alone. With the ideal stand-in the common mode then stays within 6 mV.
+
+Solver with the extracted array
+-------------------------------
+
+With the extracted array, the whole testbench at tt did not finish in 40 minutes under KLU, and a
+copy of it cut at 12 us was still running after 4 minutes, where the default sparse solver took
+81 s. The extraction adds several hundred coupling capacitors of under 1 fF. Every deck now uses
+ngspice's default solver, and the whole testbench takes 13 minutes at tt.
