@@ -334,3 +334,14 @@ With the extracted array, the whole testbench at tt did not finish in 40 minutes
 copy of it cut at 12 us was still running after 4 minutes, where the default sparse solver took
 81 s. The extraction adds several hundred coupling capacitors of under 1 fF. Every deck now uses
 ngspice's default solver, and the whole testbench takes 13 minutes at tt.
+
+Run time of the noise testbench
+-------------------------------
+
+The noise testbench took about 13 minutes a corner, because every .noise command solves the
+operating point again, and this circuit's operating point fails gmin and source stepping and is
+found only by ngspice's transient fallback, in about 20 s. With a separate command for the audio
+band and for each of the 16 harmonic bands, that made 17 operating points a phase. The harmonic
+bands now come from one linear sweep whose points lie exactly on the odd harmonics of 384 kHz, with
+each device's density at the centre taken for its band of 40 kHz. The estimate at tt moved from
+2.64 to 2.60 uVrms, and the testbench takes 3.5 minutes.

@@ -156,10 +156,43 @@ def device_totals(values, prefix="inoise_total"):
     names = {name[len(prefix) + 1:]: value for name, value in values.items() if name.startswith(prefix) and len(name) > len(prefix)}
     totals = {}
     for name, value in names.items():
-        if any(name.startswith(other) and name[len(other)] in "._" for other in names if other != name and len(other) < len(name)):
+        if any(name[:index] in names for index, char in enumerate(name) if char in "._" and index > 0):
             continue
         totals[name] = value
     return totals
+
+
+def harmonic_bands(text, harmonics):
+    """Input-referred power of every device in the band around each harmonic, from a wrdata table of noise1.
+
+    Each band is 2 x 20 kHz wide and narrow against its centre, so the density at the centre stands for it.
+    """
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != len(harmonics) + 1:
+        raise NoiseError(f"{len(rows) - 1} rows of harmonic noise read, {len(harmonics)} expected")
+    names = rows[0]
+    try:
+        table = [[float(field) for field in row] for row in rows[1:]]
+    except ValueError:
+        raise NoiseError("unreadable value in the harmonic noise table") from None
+    if any(len(row) != len(names) for row in table):
+        raise NoiseError("a row of the harmonic noise table has the wrong width")
+    for wanted in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if wanted not in names:
+            raise NoiseError(f"no {wanted} in the harmonic noise table")
+    width = 2 * AUDIO_HZ[1]
+    bands = []
+    for row, centre in zip(table, harmonics):
+        values = dict(zip(names, row))
+        if abs(values["frequency"] / centre - 1) > 1e-6:
+            raise NoiseError(f"harmonic noise at {values['frequency']:g} Hz where {centre:g} Hz was expected")
+        if not values["onoise_spectrum"] > 0:
+            raise NoiseError(f"no output noise at {centre:g} Hz")
+        to_input = values["inoise_spectrum"] / values["onoise_spectrum"]
+        powers = {name: value * to_input * width for name, value in values.items()
+                  if name.startswith("onoise") and name != "onoise_spectrum"}
+        bands.append(device_totals(powers, "onoise"))
+    return bands
 
 
 def band_weights():
@@ -217,21 +250,27 @@ def phase_noise(phase, folder, header, netlists, hv):
     if missing:
         raise NoiseError(f"no gds for {', '.join(missing[:5])}")
 
-    runs = [f"noise v(vint_p, vint_n) vin dec 20 {AUDIO_HZ[0]:g} {AUDIO_HZ[1]:g} 1"]
-    runs += [f"noise v(vint_p, vint_n) vin lin 5 {low:.6g} {high:.6g} 1" for low, high, _ in band_weights()]
-    control = ["set sqrnoise"]
-    for index, command in enumerate(runs):
-        control += [command, f"setplot noise{2 * index + 2}", f"print all > band{phase}_{index}.txt"]
+    harmonics = [n * CHOP_HZ for n in HARMONICS]
+    control = [
+        "set sqrnoise",
+        f"noise v(vint_p, vint_n) vin dec 20 {AUDIO_HZ[0]:g} {AUDIO_HZ[1]:g} 1",
+        "setplot noise2",
+        f"print all > audio{phase}.txt",
+        f"noise v(vint_p, vint_n) vin lin {len(harmonics)} {harmonics[0]:.6g} {harmonics[-1]:.6g} 1",
+        "setplot noise3",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata harmonics{phase}.txt all",
+    ]
     run(deck(phase, header, netlists, body + "\n" + injectors(hv, conductances), "\n".join(control)), folder / f"noise{phase}.sp")
 
-    totals = []
-    for index in range(len(runs)):
-        band_file = folder / f"band{phase}_{index}.txt"
-        if not band_file.exists():
-            raise NoiseError(f"{band_file.name} was not written")
-        totals.append(device_totals(read_values(band_file.read_text())))
+    for name in (f"audio{phase}.txt", f"harmonics{phase}.txt"):
+        if not (folder / name).exists():
+            raise NoiseError(f"{name} was not written")
+    totals = [device_totals(read_values((folder / f"audio{phase}.txt").read_text()))]
     if not totals[0]:
         raise NoiseError("the audio band lists no device")
+    totals += harmonic_bands((folder / f"harmonics{phase}.txt").read_text(), harmonics)
 
     # the kit's noise of a fully-on 5 V device is negative (nfet) or 16 % short (pfet), so 4kT gds stands in
     dropped = {device.spice_name for device in hv}

@@ -114,3 +114,36 @@ def test_port_count_mismatch_fails(tmp_path):
     netlist.write_text(".subckt top p q\n.ends\n")
     with pytest.raises(noise.NoiseError):
         noise.hv_devices(noise.read_subcircuits(netlist), "top", "xcore", ["n1"])
+
+
+def harmonic_table(rows, names=("frequency", "frequency", "inoise_spectrum", "onoise.m.xa.msky130_fd_pr__nfet_01v8",
+                                "onoise.m.xa.msky130_fd_pr__nfet_01v8.id", "onoise_r1", "onoise_spectrum")):
+    return "\n".join([" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]) + "\n"
+
+
+def test_harmonic_bands_refer_each_device_to_the_input():
+    harmonics = [384e3, 1152e3]
+    # output density 4 at the first harmonic with a gain of 2 (input 1), 9 at the second with a gain of 3
+    text = harmonic_table([[384e3, 384e3, 1.0, 3.0, 3.0, 1.0, 4.0], [1152e3, 1152e3, 1.0, 6.0, 6.0, 3.0, 9.0]])
+    bands = noise.harmonic_bands(text, harmonics)
+    width = 2 * noise.AUDIO_HZ[1]
+    assert bands[0] == pytest.approx({"m.xa.msky130_fd_pr__nfet_01v8": 0.75 * width, "r1": 0.25 * width})
+    assert bands[1] == pytest.approx({"m.xa.msky130_fd_pr__nfet_01v8": 6 / 9 * width, "r1": 3 / 9 * width})
+
+
+def test_harmonic_bands_at_the_wrong_frequency_fail():
+    text = harmonic_table([[400e3, 400e3, 1.0, 3.0, 3.0, 1.0, 4.0]])
+    with pytest.raises(noise.NoiseError):
+        noise.harmonic_bands(text, [384e3])
+
+
+def test_harmonic_bands_with_a_garbled_value_fail():
+    text = harmonic_table([[384e3, 384e3, 1.0, 3.0, 3.0, 1.0, 4.0]]).replace("3.000000e+00", "3.0e+0x", 1)
+    with pytest.raises(noise.NoiseError):
+        noise.harmonic_bands(text, [384e3])
+
+
+def test_harmonic_bands_with_a_missing_row_fail():
+    text = harmonic_table([[384e3, 384e3, 1.0, 3.0, 3.0, 1.0, 4.0]])
+    with pytest.raises(noise.NoiseError):
+        noise.harmonic_bands(text, [384e3, 1152e3])
