@@ -343,5 +343,6 @@ operating point again, and this circuit's operating point fails gmin and source 
 found only by ngspice's transient fallback, in about 20 s. With a separate command for the audio
 band and for each of the 16 harmonic bands, that made 17 operating points a phase. The harmonic
 bands now come from one linear sweep whose points lie exactly on the odd harmonics of 384 kHz, with
-each device's density at the centre taken for its band of 40 kHz. The estimate at tt moved from
-2.64 to 2.60 uVrms, and the testbench takes 3.5 minutes.
+each device's density at the centre taken for its band of 40 kHz. At tt the estimate is 2.60 uVrms
+with the extracted array, where the band sweeps gave 2.64 uVrms on the schematic, and the testbench
+takes 3.5 minutes.
