@@ -111,19 +111,15 @@ let power_mw = power_avg * 1e3
 meas tran va_dc avg v(va) from = $&t_low to = $&low_to
 let va_dc_mv = va_dc * 1e3
 
-* void runs
+* void runs: a speaker common mode that moved by more than 50 mV after reset, or a summing node more
+* than 0.1 V off the tap, voids the closed-loop figures; both are rows of their own, so that a void run
+* fails them with its figure instead of stopping the deck
 meas tran cm_max max v(cm_spk) from = $&t_rst to = $&high_to
 meas tran cm_min min v(cm_spk) from = $&t_rst to = $&high_to
 meas tran sum_dev_max max v(sum_dev) from = $&t_rst to = $&high_to
 let cm_move_mv = 1000 * max(abs(cm_max - 1.8), abs(cm_min - 1.8))
 let sum_dev_mv = 1000 * sum_dev_max
 print cm_move_mv sum_dev_mv tau_us spk_low spk_high
-if cm_move_mv > 50
-  echo "Error: void run, the speaker common mode moved by more than 50 mV after reset"
-end
-if sum_dev_mv > 100
-  echo "Error: void run, a summing node left the common-mode tap by more than 0.1 V"
-end
 
 meas tran bank3 find v(l_bank3) at = $&t_low
 meas tran bank2 find v(l_bank2) at = $&t_low
