@@ -23,13 +23,13 @@ aadc [rst_a cmp_out] [rst_n cmp_d] to_digital
 alogic [rst_n cmp_d]
 + [d_dac_p7 d_dac_p6 d_dac_p5 d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0
 +  d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0
-+  d_chop d_och_a d_och_b d_sum_reset d_va_reset d_cal_en d_ramp_en d_int_reset d_bank3 d_bank2 d_bank1 d_bank0 d_cmp_clk d_cal_done] logic
++  d_chop d_och_a d_och_b d_sum_reset d_va_reset d_cal_en d_ramp_en d_int_reset d_int_preset d_bank3 d_bank2 d_bank1 d_bank0 d_cmp_clk d_cal_done] logic
 adac [d_dac_p7 d_dac_p6 d_dac_p5 d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0
 +  d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0
-+  d_chop d_och_a d_och_b d_sum_reset d_va_reset d_cal_en d_ramp_en d_int_reset d_bank3 d_bank2 d_bank1 d_bank0 d_cmp_clk d_cal_done]
++  d_chop d_och_a d_och_b d_sum_reset d_va_reset d_cal_en d_ramp_en d_int_reset d_int_preset d_bank3 d_bank2 d_bank1 d_bank0 d_cmp_clk d_cal_done]
 + [l_dac_p7 l_dac_p6 l_dac_p5 l_dac_p4 l_dac_p3 l_dac_p2 l_dac_p1 l_dac_p0
 +  l_dac_n7 l_dac_n6 l_dac_n5 l_dac_n4 l_dac_n3 l_dac_n2 l_dac_n1 l_dac_n0
-+  l_chop l_och_a l_och_b l_sum_reset l_va_reset l_cal_en l_ramp_en l_int_reset l_bank3 l_bank2 l_bank1 l_bank0 l_cmp_clk cal_done] to_analog
++  l_chop l_och_a l_och_b l_sum_reset l_va_reset l_cal_en l_ramp_en l_int_reset l_int_preset l_bank3 l_bank2 l_bank1 l_bank0 l_cmp_clk cal_done] to_analog
 .model to_analog dac_bridge out_low = 0 out_high = {vdd} t_rise = {edge} t_fall = {edge}
 
 * each logic output reaches its buffer through the wire of a placed flip-flop
@@ -66,12 +66,13 @@ xw26 l_bank2 bank2 wire
 xw27 l_bank1 bank1 wire
 xw28 l_bank0 bank0 wire
 xw29 l_cmp_clk cmp_clk wire
+xw30 l_int_preset int_preset wire
 rcal_done cal_done 0 1meg
 
 xcore avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk inucap_core
++ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset int_preset bank3 bank2 bank1 bank0 cmp_clk inucap_core
 ccmp cmp_out 0 5f
 
 * the DAC's differential input for the testbench loop's feedforward, rebuilt from the chopped bits

@@ -89,6 +89,7 @@ rdn0 dac_n0_src dac_n0 100
 * static controls: the integrator held in reset keeps its inputs a virtual ground for R_in
 vhigh high_src 0 {vdd}
 rint_reset high_src int_reset 100
+rint_preset int_preset 0 100
 rbank2 high_src bank2 100
 rbank1 high_src bank1 100
 rcal cal_en 0 100
@@ -100,7 +101,7 @@ rclk cmp_clk 0 100
 xcore avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk inucap_core
++ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset int_preset bank3 bank2 bank1 bank0 cmp_clk inucap_core
 
 * next-stage loads
 cvintp vint_p 0 1p

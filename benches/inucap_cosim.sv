@@ -14,6 +14,7 @@ module inucap_cosim (
     output logic        cal_en,
     output logic        ramp_en,
     output logic        int_reset,
+    output logic        int_preset,
     output logic [3:0]  bank,
     output logic        cmp_clk,
     output logic        cal_done

@@ -40,6 +40,7 @@ rva va_reset 0 100
 rcal cal_en 0 100
 rramp ramp_en 0 100
 rintr int_reset 0 100
+rpre int_preset 0 100
 vbank3 bank3 0 {vdd * floor(bank_code / 8)}
 vbank2 bank2 0 {vdd * (floor(bank_code / 4) - 2 * floor(bank_code / 8))}
 vbank1 bank1 0 {vdd * (floor(bank_code / 2) - 2 * floor(bank_code / 4))}
@@ -52,9 +53,9 @@ xdac sum_p sum_n va_p va_n outp outn
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + chop avdd vref pvdd 0 cdac_array
 xccca sum_p sum_n va_drv_p va_drv_n vcm ccca_cmfb_out ccca_cmfb_in sum_reset va_reset ib_ccca avdd pvdd 0 ccca_amp
-xint va_p va_n ramp_p ramp_n amp_p amp_n vint_p vint_n int_cmfb_out int_cmfb_in vcm och_a och_b ramp_en int_reset
+xint va_p va_n ramp_p ramp_n th_p th_n amp_p amp_n vint_p vint_n int_cmfb_out int_cmfb_in vcm och_a och_b ramp_en int_reset int_preset
 + bank3 bank2 bank1 bank0 ib_int avdd pvdd 0 integrator
-xcmp vint_p vint_n ramp_p ramp_n cal_en cmp_clk cmp_out avdd 0 cal_comparator
+xcmp vint_p vint_n ramp_p ramp_n th_p th_n cal_en cmp_clk cmp_out avdd 0 cal_comparator
 ccmp cmp_out 0 5f
 cvintp vint_p 0 1p
 cvintn vint_n 0 1p

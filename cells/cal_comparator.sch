@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEN L=0.15 W=34 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEN L=0.15 W=68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 2 0 {name=lMENd lab=div_top}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMENg lab=cal_en_b}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=lMENs lab=avdd}
 C {devices/lab_pin.sym} 20 0 2 0 {name=lMENb lab=avdd}
-T {shared by both strings, so no ratio error} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MENB L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shared by both strings, 30 Ohm} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MENB L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=lMENBd lab=div_bot}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lMENBg lab=cal_en}
 C {devices/lab_pin.sym} 220 30 2 0 {name=lMENBs lab=avss}
@@ -28,93 +28,73 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=lMENI2g lab=cal_en}
 C {devices/lab_pin.sym} 620 30 2 0 {name=lMENI2s lab=avss}
 C {devices/lab_pin.sym} 620 0 2 0 {name=lMENI2b lab=avss}
 T {enable inverter} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RRT W=2 L=78.73 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RRT W=2 L=41.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 2 0 {name=lRRTp lab=div_top}
 C {devices/lab_pin.sym} 0 230 2 0 {name=lRRTm lab=ramp_p}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lRRTb lab=avss}
-T {ramp string, top} -60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RRM W=2 L=66.43 model=res_high_po spiceprefix=X mult=1}
+T {ramp string, top, 7 kOhm} -60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RRM W=2 L=122.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 170 2 0 {name=lRRMp lab=ramp_p}
 C {devices/lab_pin.sym} 200 230 2 0 {name=lRRMm lab=ramp_n}
 C {devices/lab_pin.sym} 180 200 0 0 {name=lRRMb lab=avss}
-T {ramp string, 0.5 V loaded} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RRB W=2 L=78.73 model=res_high_po spiceprefix=X mult=1}
+T {ramp string, 0.97 V loaded by R_cal} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RRB W=2 L=41.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 2 0 {name=lRRBp lab=ramp_n}
 C {devices/lab_pin.sym} 400 230 2 0 {name=lRRBm lab=div_bot}
 C {devices/lab_pin.sym} 380 200 0 0 {name=lRRBb lab=avss}
-T {ramp string, bottom} 340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RTT W=2 L=93.11 model=res_high_po spiceprefix=X mult=1}
+T {ramp string, bottom, 7 kOhm} 340 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RTT W=4 L=29.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 2 0 {name=lRTTp lab=div_top}
 C {devices/lab_pin.sym} 600 230 2 0 {name=lRTTm lab=th_p}
 C {devices/lab_pin.sym} 580 200 0 0 {name=lRTTb lab=avss}
-T {threshold string, top} 540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RTM W=2 L=38.26 model=res_high_po spiceprefix=X mult=1}
+T {threshold string, top, 2.5 kOhm} 540 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RTM W=4 L=30.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 2 0 {name=lRTMp lab=th_p}
 C {devices/lab_pin.sym} 800 230 2 0 {name=lRTMm lab=th_n}
 C {devices/lab_pin.sym} 780 200 0 0 {name=lRTMb lab=avss}
-T {sets 0.6269 of the loaded ramp} 740 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RTB W=2 L=93.11 model=res_high_po spiceprefix=X mult=1}
+T {sets 0.6215 of the loaded ramp} 740 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RTB W=4 L=29.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 2 0 {name=lRTBp lab=th_n}
 C {devices/lab_pin.sym} 1000 230 2 0 {name=lRTBm lab=div_bot}
 C {devices/lab_pin.sym} 980 200 0 0 {name=lRTBb lab=avss}
-T {threshold string, bottom} 940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CTHP W=49.85 L=49.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 170 2 0 {name=lCTHPc0 lab=th_p}
-C {devices/lab_pin.sym} 1200 230 2 0 {name=lCTHPc1 lab=avss}
-T {matches the kickback seen at vint} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CTHN W=49.85 L=49.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 170 2 0 {name=lCTHNc0 lab=th_n}
-C {devices/lab_pin.sym} 1400 230 2 0 {name=lCTHNc1 lab=avss}
-T {matches the kickback seen at vint} 1340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MINN L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {threshold string, bottom, 2.5 kOhm} 940 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MINN L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 2 0 {name=lMINNd lab=dl}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lMINNg lab=in_n}
 C {devices/lab_pin.sym} 20 430 2 0 {name=lMINNs lab=tail}
 C {devices/lab_pin.sym} 20 400 2 0 {name=lMINNb lab=avss}
-T {40 um2, kickback limits the area} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MTHN L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 2 0 {name=lMTHNd lab=dl}
-C {devices/lab_pin.sym} 180 400 0 0 {name=lMTHNg lab=th_n}
-C {devices/lab_pin.sym} 220 430 2 0 {name=lMTHNs lab=tail}
-C {devices/lab_pin.sym} 220 400 2 0 {name=lMTHNb lab=avss}
-T {matches MINN} 140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MINP L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 um2, 0.47 mV offset for the pair} -60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MINP L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 2 0 {name=lMINPd lab=dr}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lMINPg lab=in_p}
 C {devices/lab_pin.sym} 420 430 2 0 {name=lMINPs lab=tail}
 C {devices/lab_pin.sym} 420 400 2 0 {name=lMINPb lab=avss}
 T {matches MINN} 340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MTHP L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 2 0 {name=lMTHPd lab=dr}
-C {devices/lab_pin.sym} 580 400 0 0 {name=lMTHPg lab=th_p}
-C {devices/lab_pin.sym} 620 430 2 0 {name=lMTHPs lab=tail}
-C {devices/lab_pin.sym} 620 400 2 0 {name=lMTHPb lab=avss}
-T {matches MINN} 540 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MTAIL L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 2 0 {name=lMTAILd lab=tail}
 C {devices/lab_pin.sym} 780 400 0 0 {name=lMTAILg lab=clk}
 C {devices/lab_pin.sym} 820 430 2 0 {name=lMTAILs lab=avss}
 C {devices/lab_pin.sym} 820 400 2 0 {name=lMTAILb lab=avss}
-T {clock switch, strong so the pairs leave weak inversion early} 740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MLNL L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clock switch} 740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MLNL L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 2 0 {name=lMLNLd lab=ol}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lMLNLg lab=or}
 C {devices/lab_pin.sym} 20 630 2 0 {name=lMLNLs lab=dl}
 C {devices/lab_pin.sym} 20 600 2 0 {name=lMLNLb lab=avss}
-T {cross-coupled nmos} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MLNR L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled nmos, L 0.5 for matching} -60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MLNR L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 2 0 {name=lMLNRd lab=or}
 C {devices/lab_pin.sym} 180 600 0 0 {name=lMLNRg lab=ol}
 C {devices/lab_pin.sym} 220 630 2 0 {name=lMLNRs lab=dr}
 C {devices/lab_pin.sym} 220 600 2 0 {name=lMLNRb lab=avss}
 T {matches MLNL} 140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MLPL L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MLPL L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 2 0 {name=lMLPLd lab=ol}
 C {devices/lab_pin.sym} 380 600 0 0 {name=lMLPLg lab=or}
 C {devices/lab_pin.sym} 420 570 2 0 {name=lMLPLs lab=avdd}
 C {devices/lab_pin.sym} 420 600 2 0 {name=lMLPLb lab=avdd}
-T {cross-coupled pmos} 340 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MLPR L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled pmos, L 0.5 for matching} 340 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MLPR L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 2 0 {name=lMLPRd lab=or}
 C {devices/lab_pin.sym} 580 600 0 0 {name=lMLPRg lab=ol}
 C {devices/lab_pin.sym} 620 570 2 0 {name=lMLPRs lab=avdd}
@@ -264,8 +244,10 @@ C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=ramp_p}
 C {devices/opin.sym} -300 -310 0 0 {name=p4 lab=ramp_n}
-C {devices/ipin.sym} -300 -280 0 0 {name=p5 lab=cal_en}
-C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=clk}
-C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=out}
-C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=avdd}
-C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=avss}
+C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=th_p}
+C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=th_n}
+C {devices/ipin.sym} -300 -220 0 0 {name=p7 lab=cal_en}
+C {devices/ipin.sym} -300 -190 0 0 {name=p8 lab=clk}
+C {devices/opin.sym} -300 -160 0 0 {name=p9 lab=out}
+C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=avdd}
+C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=avss}

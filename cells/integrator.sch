@@ -252,22 +252,22 @@ C {devices/lab_pin.sym} 580 1400 0 0 {name=lMRSTNg lab=int_reset_hv}
 C {devices/lab_pin.sym} 620 1430 2 0 {name=lMRSTNs lab=vg_n}
 C {devices/lab_pin.sym} 620 1400 2 0 {name=lMRSTNb lab=avss}
 T {reset, 34 ns on 55.8 pF} 540 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CINTP W=29.85 L=29.85 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CINTP W=30.94 L=30.94 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 2 0 {name=lCINTPc0 lab=vg_p}
-C {devices/lab_pin.sym} 0 1630 2 0 {name=lCINTPc1 lab=vint_p}
+C {devices/lab_pin.sym} 0 1630 2 0 {name=lCINTPc1 lab=cap_p}
 T {16 plates, 28.8 pF} -60 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CINTN W=29.85 L=29.85 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CINTN W=30.94 L=30.94 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1570 2 0 {name=lCINTNc0 lab=vg_n}
-C {devices/lab_pin.sym} 200 1630 2 0 {name=lCINTNc1 lab=vint_n}
+C {devices/lab_pin.sym} 200 1630 2 0 {name=lCINTNc1 lab=cap_n}
 T {16 plates, 28.8 pF} 140 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CB0P W=29.85 L=29.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CB0P W=30.94 L=30.94 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 2 0 {name=lCB0Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 1830 2 0 {name=lCB0Pc1 lab=plate_p0}
 T {1 plate, 1.8 pF} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1800 0 0 {name=MBON0P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 2 0 {name=lMBON0Pd lab=plate_p0}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=lMBON0Pg lab=bank_on0}
-C {devices/lab_pin.sym} 220 1830 2 0 {name=lMBON0Ps lab=vint_p}
+C {devices/lab_pin.sym} 220 1830 2 0 {name=lMBON0Ps lab=cap_p}
 C {devices/lab_pin.sym} 220 1800 2 0 {name=lMBON0Pb lab=avss}
 T {width scales with the plate} 140 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1800 0 0 {name=MBOFF0P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -276,14 +276,14 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=lMBOFF0Pg lab=bank_off0}
 C {devices/lab_pin.sym} 420 1830 2 0 {name=lMBOFF0Ps lab=vg_p}
 C {devices/lab_pin.sym} 420 1800 2 0 {name=lMBOFF0Pb lab=avss}
 T {shorts the plate when out} 340 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CB0N W=29.85 L=29.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CB0N W=30.94 L=30.94 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1770 2 0 {name=lCB0Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 1830 2 0 {name=lCB0Nc1 lab=plate_n0}
 T {1 plate, 1.8 pF} 540 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MBON0N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 2 0 {name=lMBON0Nd lab=plate_n0}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=lMBON0Ng lab=bank_on0}
-C {devices/lab_pin.sym} 820 1830 2 0 {name=lMBON0Ns lab=vint_n}
+C {devices/lab_pin.sym} 820 1830 2 0 {name=lMBON0Ns lab=cap_n}
 C {devices/lab_pin.sym} 820 1800 2 0 {name=lMBON0Nb lab=avss}
 T {width scales with the plate} 740 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1800 0 0 {name=MBOFF0N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -292,14 +292,14 @@ C {devices/lab_pin.sym} 980 1800 0 0 {name=lMBOFF0Ng lab=bank_off0}
 C {devices/lab_pin.sym} 1020 1830 2 0 {name=lMBOFF0Ns lab=vg_n}
 C {devices/lab_pin.sym} 1020 1800 2 0 {name=lMBOFF0Nb lab=avss}
 T {shorts the plate when out} 940 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CB1P W=29.85 L=29.85 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CB1P W=30.94 L=30.94 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 2 0 {name=lCB1Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2030 2 0 {name=lCB1Pc1 lab=plate_p1}
 T {2 plates, 3.6 pF} -60 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2000 0 0 {name=MBON1P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1970 2 0 {name=lMBON1Pd lab=plate_p1}
 C {devices/lab_pin.sym} 180 2000 0 0 {name=lMBON1Pg lab=bank_on1}
-C {devices/lab_pin.sym} 220 2030 2 0 {name=lMBON1Ps lab=vint_p}
+C {devices/lab_pin.sym} 220 2030 2 0 {name=lMBON1Ps lab=cap_p}
 C {devices/lab_pin.sym} 220 2000 2 0 {name=lMBON1Pb lab=avss}
 T {width scales with the plate} 140 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2000 0 0 {name=MBOFF1P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -308,14 +308,14 @@ C {devices/lab_pin.sym} 380 2000 0 0 {name=lMBOFF1Pg lab=bank_off1}
 C {devices/lab_pin.sym} 420 2030 2 0 {name=lMBOFF1Ps lab=vg_p}
 C {devices/lab_pin.sym} 420 2000 2 0 {name=lMBOFF1Pb lab=avss}
 T {shorts the plate when out} 340 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=CB1N W=29.85 L=29.85 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=CB1N W=30.94 L=30.94 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 2 0 {name=lCB1Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2030 2 0 {name=lCB1Nc1 lab=plate_n1}
 T {2 plates, 3.6 pF} 540 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2000 0 0 {name=MBON1N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1970 2 0 {name=lMBON1Nd lab=plate_n1}
 C {devices/lab_pin.sym} 780 2000 0 0 {name=lMBON1Ng lab=bank_on1}
-C {devices/lab_pin.sym} 820 2030 2 0 {name=lMBON1Ns lab=vint_n}
+C {devices/lab_pin.sym} 820 2030 2 0 {name=lMBON1Ns lab=cap_n}
 C {devices/lab_pin.sym} 820 2000 2 0 {name=lMBON1Nb lab=avss}
 T {width scales with the plate} 740 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2000 0 0 {name=MBOFF1N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -324,14 +324,14 @@ C {devices/lab_pin.sym} 980 2000 0 0 {name=lMBOFF1Ng lab=bank_off1}
 C {devices/lab_pin.sym} 1020 2030 2 0 {name=lMBOFF1Ns lab=vg_n}
 C {devices/lab_pin.sym} 1020 2000 2 0 {name=lMBOFF1Nb lab=avss}
 T {shorts the plate when out} 940 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CB2P W=29.85 L=29.85 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CB2P W=30.94 L=30.94 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2170 2 0 {name=lCB2Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2230 2 0 {name=lCB2Pc1 lab=plate_p2}
 T {4 plates, 7.2 pF} -60 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2200 0 0 {name=MBON2P L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2170 2 0 {name=lMBON2Pd lab=plate_p2}
 C {devices/lab_pin.sym} 180 2200 0 0 {name=lMBON2Pg lab=bank_on2}
-C {devices/lab_pin.sym} 220 2230 2 0 {name=lMBON2Ps lab=vint_p}
+C {devices/lab_pin.sym} 220 2230 2 0 {name=lMBON2Ps lab=cap_p}
 C {devices/lab_pin.sym} 220 2200 2 0 {name=lMBON2Pb lab=avss}
 T {width scales with the plate} 140 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2200 0 0 {name=MBOFF2P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -340,14 +340,14 @@ C {devices/lab_pin.sym} 380 2200 0 0 {name=lMBOFF2Pg lab=bank_off2}
 C {devices/lab_pin.sym} 420 2230 2 0 {name=lMBOFF2Ps lab=vg_p}
 C {devices/lab_pin.sym} 420 2200 2 0 {name=lMBOFF2Pb lab=avss}
 T {shorts the plate when out} 340 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CB2N W=29.85 L=29.85 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CB2N W=30.94 L=30.94 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2170 2 0 {name=lCB2Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2230 2 0 {name=lCB2Nc1 lab=plate_n2}
 T {4 plates, 7.2 pF} 540 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2200 0 0 {name=MBON2N L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2170 2 0 {name=lMBON2Nd lab=plate_n2}
 C {devices/lab_pin.sym} 780 2200 0 0 {name=lMBON2Ng lab=bank_on2}
-C {devices/lab_pin.sym} 820 2230 2 0 {name=lMBON2Ns lab=vint_n}
+C {devices/lab_pin.sym} 820 2230 2 0 {name=lMBON2Ns lab=cap_n}
 C {devices/lab_pin.sym} 820 2200 2 0 {name=lMBON2Nb lab=avss}
 T {width scales with the plate} 740 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2200 0 0 {name=MBOFF2N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -356,14 +356,14 @@ C {devices/lab_pin.sym} 980 2200 0 0 {name=lMBOFF2Ng lab=bank_off2}
 C {devices/lab_pin.sym} 1020 2230 2 0 {name=lMBOFF2Ns lab=vg_n}
 C {devices/lab_pin.sym} 1020 2200 2 0 {name=lMBOFF2Nb lab=avss}
 T {shorts the plate when out} 940 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CB3P W=29.85 L=29.85 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CB3P W=30.94 L=30.94 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 2 0 {name=lCB3Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2430 2 0 {name=lCB3Pc1 lab=plate_p3}
 T {8 plates, 14.4 pF} -60 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2400 0 0 {name=MBON3P L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2370 2 0 {name=lMBON3Pd lab=plate_p3}
 C {devices/lab_pin.sym} 180 2400 0 0 {name=lMBON3Pg lab=bank_on3}
-C {devices/lab_pin.sym} 220 2430 2 0 {name=lMBON3Ps lab=vint_p}
+C {devices/lab_pin.sym} 220 2430 2 0 {name=lMBON3Ps lab=cap_p}
 C {devices/lab_pin.sym} 220 2400 2 0 {name=lMBON3Pb lab=avss}
 T {width scales with the plate} 140 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2400 0 0 {name=MBOFF3P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -372,14 +372,14 @@ C {devices/lab_pin.sym} 380 2400 0 0 {name=lMBOFF3Pg lab=bank_off3}
 C {devices/lab_pin.sym} 420 2430 2 0 {name=lMBOFF3Ps lab=vg_p}
 C {devices/lab_pin.sym} 420 2400 2 0 {name=lMBOFF3Pb lab=avss}
 T {shorts the plate when out} 340 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=CB3N W=29.85 L=29.85 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=CB3N W=30.94 L=30.94 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2370 2 0 {name=lCB3Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2430 2 0 {name=lCB3Nc1 lab=plate_n3}
 T {8 plates, 14.4 pF} 540 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2400 0 0 {name=MBON3N L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 2 0 {name=lMBON3Nd lab=plate_n3}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=lMBON3Ng lab=bank_on3}
-C {devices/lab_pin.sym} 820 2430 2 0 {name=lMBON3Ns lab=vint_n}
+C {devices/lab_pin.sym} 820 2430 2 0 {name=lMBON3Ns lab=cap_n}
 C {devices/lab_pin.sym} 820 2400 2 0 {name=lMBON3Nb lab=avss}
 T {width scales with the plate} 740 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2400 0 0 {name=MBOFF3N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -456,10 +456,10 @@ C {devices/capa.sym} 0 2800 0 0 {name=CWVGP m=1 value=100f footprint=1206 device
 C {devices/lab_pin.sym} 0 2770 2 0 {name=lCWVGPp lab=vg_p}
 C {devices/lab_pin.sym} 0 2830 2 0 {name=lCWVGPm lab=avss}
 T {virtual ground over the plates, estimate} -60 2850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 2800 0 0 {name=CWVINTP m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 200 2800 0 0 {name=CWVINTP m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 2770 2 0 {name=lCWVINTPp lab=vint_p}
 C {devices/lab_pin.sym} 200 2830 2 0 {name=lCWVINTPm lab=avss}
-T {output run to the plates, estimate} 140 2850 0 0 0.2 0.2 {}
+T {output run to the switch, estimate} 140 2850 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 2800 0 0 {name=CWAMPP m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 2770 2 0 {name=lCWAMPPp lab=amp_p}
 C {devices/lab_pin.sym} 400 2830 2 0 {name=lCWAMPPm lab=avss}
@@ -472,10 +472,10 @@ C {devices/capa.sym} 800 2800 0 0 {name=CWVGN m=1 value=100f footprint=1206 devi
 C {devices/lab_pin.sym} 800 2770 2 0 {name=lCWVGNp lab=vg_n}
 C {devices/lab_pin.sym} 800 2830 2 0 {name=lCWVGNm lab=avss}
 T {virtual ground over the plates, estimate} 740 2850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 2800 0 0 {name=CWVINTN m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1000 2800 0 0 {name=CWVINTN m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1000 2770 2 0 {name=lCWVINTNp lab=vint_n}
 C {devices/lab_pin.sym} 1000 2830 2 0 {name=lCWVINTNm lab=avss}
-T {output run to the plates, estimate} 940 2850 0 0 0.2 0.2 {}
+T {output run to the switch, estimate} 940 2850 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 2800 0 0 {name=CWAMPN m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 2770 2 0 {name=lCWAMPNp lab=amp_n}
 C {devices/lab_pin.sym} 1200 2830 2 0 {name=lCWAMPNm lab=avss}
@@ -484,26 +484,69 @@ C {devices/capa.sym} 1400 2800 0 0 {name=CWXN m=1 value=20f footprint=1206 devic
 C {devices/lab_pin.sym} 1400 2770 2 0 {name=lCWXNp lab=x_n}
 C {devices/lab_pin.sym} 1400 2830 2 0 {name=lCWXNm lab=avss}
 T {first stage output, estimate} 1340 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3000 0 0 {name=MOUTP L=0.5 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 2 0 {name=lMOUTPd lab=vint_p}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=lMOUTPg lab=preset_hvb}
+C {devices/lab_pin.sym} 20 3030 2 0 {name=lMOUTPs lab=cap_p}
+C {devices/lab_pin.sym} 20 3000 2 0 {name=lMOUTPb lab=avss}
+T {4 um per plate of C_int, opens for the preset} -60 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 3000 0 0 {name=MOUTN L=0.5 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2970 2 0 {name=lMOUTNd lab=vint_n}
+C {devices/lab_pin.sym} 180 3000 0 0 {name=lMOUTNg lab=preset_hvb}
+C {devices/lab_pin.sym} 220 3030 2 0 {name=lMOUTNs lab=cap_n}
+C {devices/lab_pin.sym} 220 3000 2 0 {name=lMOUTNb lab=avss}
+T {matches MOUTP} 140 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3000 0 0 {name=MPREP L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 2 0 {name=lMPREPd lab=cap_p}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=lMPREPg lab=preset_hv}
+C {devices/lab_pin.sym} 420 3030 2 0 {name=lMPREPs lab=th_p}
+C {devices/lab_pin.sym} 420 3000 2 0 {name=lMPREPb lab=avss}
+T {threshold tap onto the plates, 0.3 kOhm} 340 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 3000 0 0 {name=MPREN L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2970 2 0 {name=lMPRENd lab=cap_n}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=lMPRENg lab=preset_hv}
+C {devices/lab_pin.sym} 620 3030 2 0 {name=lMPRENs lab=th_n}
+C {devices/lab_pin.sym} 620 3000 2 0 {name=lMPRENb lab=avss}
+T {matches MPREP} 540 3050 0 0 0.2 0.2 {}
+C {hv_level_shifter.sym} 800 3000 0 0 {name=XLSPRE}
+C {devices/lab_pin.sym} 730 3000 0 0 {name=lXLSPREin lab=int_preset}
+C {devices/lab_pin.sym} 870 2980 2 0 {name=lXLSPREout lab=preset_hv}
+C {devices/lab_pin.sym} 870 3020 2 0 {name=lXLSPREoutb lab=preset_hvb}
+C {devices/lab_pin.sym} 780 2940 0 0 {name=lXLSPREavdd lab=avdd}
+C {devices/lab_pin.sym} 820 2940 2 0 {name=lXLSPREpvdd lab=pvdd}
+C {devices/lab_pin.sym} 800 3060 2 0 {name=lXLSPREavss lab=avss}
+T {gate drive from pvdd} 740 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 3000 0 0 {name=CWCAPP m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 2970 2 0 {name=lCWCAPPp lab=cap_p}
+C {devices/lab_pin.sym} 1000 3030 2 0 {name=lCWCAPPm lab=avss}
+T {plate run, estimate} 940 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 3000 0 0 {name=CWCAPN m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 2970 2 0 {name=lCWCAPNp lab=cap_n}
+C {devices/lab_pin.sym} 1200 3030 2 0 {name=lCWCAPNm lab=avss}
+T {plate run, estimate} 1140 3050 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=va_p}
 C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=va_n}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=ramp_p}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=ramp_n}
-C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=amp_p}
-C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=amp_n}
-C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vint_p}
-C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vint_n}
-C {devices/opin.sym} -300 -160 0 0 {name=p9 lab=cmfb_out}
-C {devices/ipin.sym} -300 -130 0 0 {name=p10 lab=cmfb_in}
-C {devices/ipin.sym} -300 -100 0 0 {name=p11 lab=vcm}
-C {devices/ipin.sym} -300 -70 0 0 {name=p12 lab=och_a}
-C {devices/ipin.sym} -300 -40 0 0 {name=p13 lab=och_b}
-C {devices/ipin.sym} -300 -10 0 0 {name=p14 lab=ramp_en}
-C {devices/ipin.sym} -300 20 0 0 {name=p15 lab=int_reset}
-C {devices/ipin.sym} -300 50 0 0 {name=p16 lab=bank3}
-C {devices/ipin.sym} -450 50 0 0 {name=p16b lab=bank2}
-C {devices/ipin.sym} -450 80 0 0 {name=p16c lab=bank1}
-C {devices/ipin.sym} -450 110 0 0 {name=p16d lab=bank0}
-C {devices/iopin.sym} -300 80 0 0 {name=p17 lab=ib}
-C {devices/iopin.sym} -300 110 0 0 {name=p18 lab=avdd}
-C {devices/iopin.sym} -300 140 0 0 {name=p19 lab=pvdd}
-C {devices/iopin.sym} -300 170 0 0 {name=p20 lab=avss}
+C {devices/ipin.sym} -300 -280 0 0 {name=p5 lab=th_p}
+C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=th_n}
+C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=amp_p}
+C {devices/opin.sym} -300 -190 0 0 {name=p8 lab=amp_n}
+C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vint_p}
+C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=vint_n}
+C {devices/opin.sym} -300 -100 0 0 {name=p11 lab=cmfb_out}
+C {devices/ipin.sym} -300 -70 0 0 {name=p12 lab=cmfb_in}
+C {devices/ipin.sym} -300 -40 0 0 {name=p13 lab=vcm}
+C {devices/ipin.sym} -300 -10 0 0 {name=p14 lab=och_a}
+C {devices/ipin.sym} -300 20 0 0 {name=p15 lab=och_b}
+C {devices/ipin.sym} -300 50 0 0 {name=p16 lab=ramp_en}
+C {devices/ipin.sym} -300 80 0 0 {name=p17 lab=int_reset}
+C {devices/ipin.sym} -300 110 0 0 {name=p18 lab=int_preset}
+C {devices/ipin.sym} -300 140 0 0 {name=p19 lab=bank3}
+C {devices/ipin.sym} -300 170 0 0 {name=p20 lab=bank2}
+C {devices/ipin.sym} -300 200 0 0 {name=p21 lab=bank1}
+C {devices/ipin.sym} -300 230 0 0 {name=p22 lab=bank0}
+C {devices/iopin.sym} -300 260 0 0 {name=p23 lab=ib}
+C {devices/iopin.sym} -300 290 0 0 {name=p24 lab=avdd}
+C {devices/iopin.sym} -300 320 0 0 {name=p25 lab=pvdd}
+C {devices/iopin.sym} -300 350 0 0 {name=p26 lab=avss}

@@ -91,7 +91,7 @@ def hv_devices(subcircuits, top, instance, connections):
 
 CORE_NODES = ("avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out "
               "dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 "
-              "chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk").split()
+              "chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset int_preset bank3 bank2 bank1 bank0 cmp_clk").split()
 
 
 def bench_circuit(phase):
@@ -109,7 +109,7 @@ def bench_circuit(phase):
     static = {f"dac_p{bit}": dac_p >> bit & 1 for bit in range(8)}
     static |= {f"dac_n{bit}": 1 - (dac_p >> bit & 1) for bit in range(8)}
     static |= {"chop": chop, "och_a": 1 - chop, "och_b": chop, "sum_reset": 0, "va_reset": 0, "cal_en": 0,
-               "ramp_en": 0, "int_reset": 0, "bank3": 0, "bank2": 1, "bank1": 1, "bank0": 0, "cmp_clk": 0}
+               "ramp_en": 0, "int_reset": 0, "int_preset": 0, "bank3": 0, "bank2": 1, "bank1": 1, "bank0": 0, "cmp_clk": 0}
     for node, level in static.items():
         lines.append(f"r{node} {'high' if level else '0'} {node} 100")
     # the speaker holds the integrator's operating point through a loop far below the audio band

@@ -15,6 +15,7 @@ module inucap_logic (
     output logic       cal_en,
     output logic       ramp_en,
     output logic       int_reset,
+    output logic       int_preset,
     output logic [3:0] bank,
     output logic       cmp_clk,
     output logic       cal_done
@@ -32,6 +33,9 @@ module inucap_logic (
 
     // the comparator decides in count 5 of the frame after a ramp, once vint has settled with the input open
     localparam int DECIDE = 5;
+
+    // the preset ends 20 mclk before the ramp, because the amplifier needs about 400 ns to follow the plates
+    localparam int PRESET_END = 45;
 
     logic [1:0] rst_sync;
     logic       reset_n;
@@ -123,19 +127,26 @@ module inucap_logic (
     // successive approximation of the bank, rounding because the threshold sits half a step beyond the target
     always_ff @(posedge mclk or negedge reset_n)
         if (!reset_n) begin
-            trial     <= 4'b1000;
-            result    <= 4'b0000;
-            bank      <= 4'b0000;
-            int_reset <= 1'b1;
-            cal_done  <= 1'b0;
-            normal    <= 1'b0;
+            trial      <= 4'b1000;
+            result     <= 4'b0000;
+            bank       <= 4'b0000;
+            int_reset  <= 1'b1;
+            int_preset <= 1'b0;
+            cal_done   <= 1'b0;
+            normal     <= 1'b0;
         end else begin
-            if (frame_start && ramp_next) int_reset <= 1'b0;
+            if (count == 7'(PRESET_END - 1) && ramp_next) int_reset <= 1'b0;
             if (count == 7'(DECIDE + 1) && decide_frame) int_reset <= 1'b1;
             if (frame_start && frame == 4'(CAL_END)) begin
                 int_reset <= 1'b0;
                 normal    <= 1'b1;
             end
+
+            // preset of the plates to the threshold, released one mclk after the reset
+            // the last reset clears the plates, so that normal operation starts from zero
+            if (count == 7'd1 && frame == 4'(CAL_START)) int_preset <= 1'b1;
+            if (count == 7'(DECIDE + 1) && decide_frame && frame != 4'(CAL_END)) int_preset <= 1'b1;
+            if (count == 7'(PRESET_END) && ramp_next) int_preset <= 1'b0;
 
             // the decision is read after the comparator clock has fallen, and the reset and bank follow it
             if (count == 7'd1 && frame == 4'(CAL_START)) bank <= trial;

@@ -3,7 +3,7 @@
 .subckt inucap_core avdd avss vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk
++ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset int_preset bank3 bank2 bank1 bank0 cmp_clk
 
 * logic inputs
 xbdp7 dac_p7 avss avss avdd avdd bdac_p7 sky130_fd_sc_hd__buf_2
@@ -30,6 +30,7 @@ xbva va_reset avss avss avdd avdd bva_reset sky130_fd_sc_hd__buf_2
 xbcal cal_en avss avss avdd avdd bcal_en sky130_fd_sc_hd__buf_2
 xbramp ramp_en avss avss avdd avdd bramp_en sky130_fd_sc_hd__buf_2
 xbint int_reset avss avss avdd avdd bint_reset sky130_fd_sc_hd__buf_2
+xbpre int_preset avss avss avdd avdd bint_preset sky130_fd_sc_hd__buf_2
 xbb3 bank3 avss avss avdd avdd bbank3 sky130_fd_sc_hd__buf_2
 xbb2 bank2 avss avss avdd avdd bbank2 sky130_fd_sc_hd__buf_2
 xbb1 bank1 avss avss avdd avdd bbank1 sky130_fd_sc_hd__buf_2
@@ -44,9 +45,9 @@ xdac sum_p sum_n va_p va_n outp outn
 
 xccca sum_p sum_n va_p va_n vcm ccca_cmfb ccca_cmfb bsum_reset bva_reset ib_ccca avdd pvdd avss ccca_amp
 
-xint va_p va_n ramp_p ramp_n vint_p vint_n vint_p vint_n int_cmfb int_cmfb vcm boch_a boch_b bramp_en bint_reset
+xint va_p va_n ramp_p ramp_n th_p th_n vint_p vint_n vint_p vint_n int_cmfb int_cmfb vcm boch_a boch_b bramp_en bint_reset bint_preset
 + bbank3 bbank2 bbank1 bbank0 ib_int avdd pvdd avss integrator
 
-xcmp vint_p vint_n ramp_p ramp_n bcal_en bcmp_clk cmp avdd avss cal_comparator
+xcmp vint_p vint_n ramp_p ramp_n th_p th_n bcal_en bcmp_clk cmp avdd avss cal_comparator
 
 .ends inucap_core

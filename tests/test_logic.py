@@ -48,3 +48,26 @@ def test_logic_bench_catches_a_decision_before_vint_settles(tmp_path):
 
 def test_logic_bench_catches_a_dac_live_during_reset(tmp_path):
     assert mutant_failures(tmp_path, "frame >= 4'(VA_RELEASE) ? code : 8'h80", "code") > 0
+
+
+def test_logic_bench_catches_a_preset_released_with_the_reset(tmp_path):
+    assert mutant_failures(tmp_path, "if (count == 7'(PRESET_END) && ramp_next) int_preset <= 1'b0;",
+                           "if (count == 7'(PRESET_END - 1) && ramp_next) int_preset <= 1'b0;") > 0
+
+
+def test_logic_bench_catches_a_preset_held_into_the_ramp(tmp_path):
+    assert mutant_failures(tmp_path, "if (count == 7'(PRESET_END) && ramp_next) int_preset <= 1'b0;",
+                           "if (count == 7'd1 && ramp_frame) int_preset <= 1'b0;") > 0
+
+
+def test_logic_bench_catches_a_ramp_before_the_amplifier_settles(tmp_path):
+    assert mutant_failures(tmp_path, "localparam int PRESET_END = 45;", "localparam int PRESET_END = 60;") > 0
+
+
+def test_logic_bench_catches_a_first_step_without_preset(tmp_path):
+    assert mutant_failures(tmp_path, "if (count == 7'd1 && frame == 4'(CAL_START)) int_preset <= 1'b1;", "") > 0
+
+
+def test_logic_bench_catches_normal_operation_from_the_preset(tmp_path):
+    assert mutant_failures(tmp_path, "if (count == 7'(DECIDE + 1) && decide_frame && frame != 4'(CAL_END)) int_preset <= 1'b1;",
+                           "if (count == 7'(DECIDE + 1) && decide_frame) int_preset <= 1'b1;") > 0

@@ -9,7 +9,7 @@ module inucap_logic_tb;
     logic [7:0] code = 8'd128;
     logic       cmp_out = 1'b0;
     logic [7:0] dac_p, dac_n;
-    logic       chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, cmp_clk, cal_done;
+    logic       chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, int_preset, cmp_clk, cal_done;
     logic [3:0] bank;
 
     inucap_logic dut (.*);
@@ -31,6 +31,7 @@ module inucap_logic_tb;
         if (!ramp_seen) fail("comparator clocked with no ramp before it");
         if (ramp_en) fail("comparator clocked while the ramp runs");
         if (int_reset) fail("comparator clocked while the integrator is reset");
+        if (int_preset) fail("comparator clocked while the integrator is preset");
         ramp_seen = 1'b0;
         #2 cmp_out = bank <= target;
     end
@@ -41,6 +42,29 @@ module inucap_logic_tb;
     always @(negedge cmp_clk) deciding = 1'b0;
     always @(bank) if (deciding) fail("bank changed before the decision");
     always @(posedge int_reset) if (deciding) fail("integrator reset before the decision");
+    always @(posedge int_preset) if (deciding) fail("integrator preset before the decision");
+
+    // every ramp starts from a full preset, which ends after the reset has opened and before the ramp runs
+    realtime preset_start, preset_end, reset_end;
+    logic preset_active, preset_seen;
+    always @(posedge int_preset) begin
+        preset_start = $realtime;
+        preset_active = 1'b1;
+        preset_seen = 1'b1;
+    end
+    always @(negedge int_reset) reset_end = $realtime;
+    always @(negedge int_preset) if (preset_active) begin
+        preset_active = 1'b0;
+        if (int_reset || $realtime - reset_end < MCLK_PERIOD / 2) fail("preset released before the integrator reset, which clears the plates");
+        if ($realtime - preset_start < 35 * MCLK_PERIOD) fail($sformatf("preset lasted only %0.0f ns", $realtime - preset_start));
+        preset_end = $realtime;
+    end
+    always @(posedge ramp_en) begin
+        if (!preset_seen) fail("ramp without a preset before it");
+        if ($realtime - preset_end < 15 * MCLK_PERIOD) fail($sformatf("ramp %0.0f ns after the preset, before the amplifier settles", $realtime - preset_end));
+        preset_seen = 1'b0;
+    end
+    always @(negedge int_reset) if (cal_done && int_preset) fail("normal operation starts from the preset");
 
     // vint settles for 90 ns with the input open before the comparator clock
     realtime ramp_end;
@@ -53,7 +77,8 @@ module inucap_logic_tb;
         #1;
         if (och_a && och_b) fail("both output chopper phases closed");
         if ((och_a || och_b) && !cal_done) fail("output chopper closed during calibration");
-        if ((och_a || och_b) && (ramp_en || int_reset)) fail("output chopper closed with a calibration switch");
+        if ((och_a || och_b) && (ramp_en || int_reset || int_preset)) fail("output chopper closed with a calibration switch");
+        if (ramp_en && int_preset) fail("preset held while the ramp runs");
         if (dac_n !== ~dac_p) fail("dac_n is not the complement of dac_p");
     end
 
@@ -87,9 +112,9 @@ module inucap_logic_tb;
         repeat (3) @(posedge mclk);
         #3;
         if (!sum_reset || !va_reset) fail("amplifier resets not asserted in reset");
-        if ({och_a, och_b, ramp_en, cmp_clk, cal_done} !== 5'b0) fail("control outputs not idle in reset");
-        if ($isunknown({dac_p, dac_n, chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, bank, cmp_clk, cal_done}))
-            fail($sformatf("unknown output in reset: %b %b %b %b", dac_p, bank, {chop, och_a, och_b, sum_reset, va_reset}, {cal_en, ramp_en, int_reset, cmp_clk, cal_done}));
+        if ({och_a, och_b, ramp_en, int_preset, cmp_clk, cal_done} !== 6'b0) fail("control outputs not idle in reset");
+        if ($isunknown({dac_p, dac_n, chop, och_a, och_b, sum_reset, va_reset, cal_en, ramp_en, int_reset, int_preset, bank, cmp_clk, cal_done}))
+            fail($sformatf("unknown output in reset: %b %b %b %b", dac_p, bank, {chop, och_a, och_b, sum_reset, va_reset}, {cal_en, ramp_en, int_reset, int_preset, cmp_clk, cal_done}));
         rst_n = 1'b1;
         start = $realtime;
         edges_since_chop = 0;
@@ -99,7 +124,7 @@ module inucap_logic_tb;
         if (sum_reset || va_reset) fail("amplifier resets still asserted after calibration");
         repeat (2 * 65) @(posedge mclk);
         if (!och_a && !och_b) fail("output chopper idle after calibration");
-        if (cal_en || ramp_en || int_reset) fail("calibration switches left on");
+        if (cal_en || ramp_en || int_reset || int_preset) fail("calibration switches left on");
     endtask
 
     // va_reset is released after sum_reset
@@ -111,6 +136,11 @@ module inucap_logic_tb;
         ramp_seen = 1'b0;
         deciding = 1'b0;
         ramp_end = 0;
+        preset_seen = 1'b0;
+        preset_active = 1'b0;
+        preset_start = 0;
+        preset_end = 0;
+        reset_end = 0;
         for (int wanted = 0; wanted < 16; wanted++) begin
             code = 8'(37 * wanted + 11);
             calibrate(wanted);
