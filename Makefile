@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes test whole signoff clean
+.PHONY: all netlists rtl codes test whole signoff clean characterise comparator-mismatch cal-seeds cal-sweep
 
 all: netlists rtl codes
 
@@ -35,6 +35,23 @@ whole: all
 
 signoff: all
 	signoff run signoff/inucap.toml
+
+# decks of the integrator and the comparator at the four corners, on two cores
+CORNERS := tt,ss_hot,ff_cold,ss_cold
+SIM := signoff sim signoff/inucap.toml -j 2
+
+characterise: all
+	$(SIM) integrator_tau comparator --corner $(CORNERS) --samples 0
+
+comparator-mismatch: all
+	$(SIM) comparator --corner $(CORNERS) --samples 30
+
+cal-seeds: all
+	$(SIM) cal --corner $(CORNERS) --samples 30
+
+# the calibration between the corners, at each corner's process and passives
+cal-sweep: all
+	$(SIM) cal --corner $(CORNERS) --samples 0 --at vdd=1.71,1.8,1.89 --at temp=-20,27,85
 
 clean:
 	rm -rf $(BUILD)

@@ -177,10 +177,37 @@ specification's 6 %. At tt code 6 (about 2.02 us) lies 1.3 % below the threshold
 search should have kept it. At ss_cold the ramp with code 1 ends about 14 mV above the threshold and
 the comparator still decided low. The comparator compares two differences of about 0.3 V in one
 StrongARM, and its trip point moves by about 1.8 mV for each millivolt of common-mode difference
-between vint and the threshold taps (cal_comparator page). Its random offset is also five times its
-budget. A comparator that takes the difference before the latch, or a pre-amplifier with offset
-storage, is the fix that the next revision needs. At ss_hot the bank cannot reach below code 0,
-whose time constant is already 3.2 % short.
+between vint and the threshold taps. Its random offset was also five times its budget, and at
+ss_hot the bank could not reach below code 0, whose time constant was already 3.2 % short.
+
+The integrator's plates are now preset to the threshold taps before each ramp, so that the ramp ends
+at a zero crossing of vint_p - vint_n and the comparator's single input pair sees one small
+difference from two equal sources (cal_comparator page). The threshold is 0.6 V instead of 0.3 V. The
+trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.39 % of the
+threshold at mean plus 3 sigma over 30 seeds at each corner (benches/comparator.sp, schematic).
+
+Preset released into the ramp
+-----------------------------
+
+The first version of the preset ended at the MCLK edge that started the ramp. When the plate nodes
+joined the amplifier output, which sat at the virtual ground during the preset, the output had to
+move by about 0.3 V per side, and the virtual grounds, floating on the plates, moved by up to 0.4 V
+differentially for about 150 ns. The current through R_cal follows the virtual ground, so the ramp
+delivered 1.7 % more charge than its taps and 64 MCLK account for. The search then kept code 7 at
+tt, whose time constant through R_in measured 2.092 us, +4.6 % (benches/cal.sp, tt, schematic). The
+preset now ends 20 MCLK before the ramp. The virtual grounds are back within 0.1 mV when the ramp
+starts, and the calibration and the path through R_in agree within 0.3 %.
+
+Range of the bank
+-----------------
+
+With the kit's res_high_po and MIM corners, its body temperature coefficient and the width that the
+transistor corner gives the resistor, R x C spans 0.734 (slow transistors, R and C low, -20 C) to
+1.327 (fast transistors, R and C high, 85 C) of typical. C_int of 16 plates left code 0 at 85 C with
+R and C high only 2.4 % from the target, less than a step, and a bank of 16 fixed plates and 15
+switched ones cannot keep a step of room at both ends of that range. C_int is now 14 plates of
+30.94 um, which puts the target 1.32 steps inside both ends (benches/integrator_tau.sp, crossed
+corners, schematic), and the threshold sits 3.15 % above the target, half of the largest step.
 
 Start-up with an input offset
 -----------------------------

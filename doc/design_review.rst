@@ -26,8 +26,9 @@ that the design carries and the bench or test that covers it.
      - With the comparator clocked at count 1, the next step's reset and bank bit had already moved
        vint, so every decision read low and the search ended at code 0.
      - blocking
-     - The comparator is clocked on the falling MCLK edge inside count 0. The integrator reset
-       starts at count 2 and the bank update at count 3, after the comparator clock has fallen.
+     - The comparator is clocked on the falling MCLK edge inside count 5 of the frame after the
+       ramp, once vint has settled with the input open. The integrator reset and preset start at
+       count 6 and the bank update at count 7, after the comparator clock has fallen.
      - whole.cal_time_us and whole.tau_error_pct; the ordering checks of the logic testbench
    * - R3
      - V_A and the summing node resting together at 0 V is a stable state, and after reset only
@@ -105,3 +106,16 @@ that the design carries and the bench or test that covers it.
        (610 Ohm at 0.9 V, ss_cold). The output chopper and the blanking sit at the integrator's
        virtual grounds, where the switch resistance does not follow the signal.
      - the gain and whole benches at every corner
+   * - R14
+     - The comparator compared two differences of about 0.3 V, so its trip point followed the
+       common-mode difference between vint and the threshold taps and the impedance behind each
+       input. The search ended one or two codes low at every corner (-8.9 % at ss_cold), its offset
+       was 2.6 % of the threshold at 3 sigma, and code 0 at ss_hot was already 3.2 % short.
+     - blocking
+     - The integrator's plates are preset to the threshold before each ramp, so that the comparator
+       decides the sign of vint_p - vint_n with one input pair, and the preset ends 20 MCLK before
+       the ramp. C_int is 14 plates of 30.94 um, which keeps 1.32 steps of room at both ends of the
+       kit's R x C, and the threshold sits 3.15 % above the target.
+     - cal_tau (30 seeds at tt), cal_tau_corners, cmp_trip, cmp_trip_mismatch, bank_floor,
+       bank_ceiling and whole.tau_error_pct; make comparator-mismatch, make cal-seeds and make
+       cal-sweep outside CI, recorded on the cell pages

@@ -1,6 +1,6 @@
 # integrator
 
-The integrator is the first active-RC integrator of the loop filter. It turns the chopped and blanked CCCA output (va_p, va_n) into vint through R_in of 50 kOhm per side and a trimmable feedback capacitance, so that the time constant R_in x C can be set to 2.00 us by the calibration search. The same cell provides the calibration input from the ramp taps of cal_comparator and the reset of the feedback capacitors.
+The integrator is the first active-RC integrator of the loop filter. It turns the chopped and blanked CCCA output (va_p, va_n) into vint through R_in of 50 kOhm per side and a trimmable feedback capacitance, so that the time constant R_in x C can be set to 2.00 us by the calibration search. The same cell provides the calibration input from the ramp taps of cal_comparator, the preset of its plates to the threshold taps, and the reset of the plates.
 
 ## Amplifier
 
@@ -12,23 +12,34 @@ With int_reset asserted and the input open, the input common mode equals the out
 
 All bias currents are mirrored from the diode MB0, which sinks the 10 uA that the testbench pushes into ib.
 
-## Input, calibration and reset
+## Input, plates and switches
 
-R_in (RINP, RINN) is res_high_po, 2 um wide and 306.3 um long (49.92 kOhm at tt), hard-wired from va_p and va_n to four nfet_g5v0d10v5 switches (W 4 um, L 0.5 um) at the virtual grounds vg_p and vg_n. The switches combine the output chopper of the CCCA path and the blanking. Their on-resistance does not depend on the signal because both terminals stay within a few millivolts of the virtual ground.
+R_in (RINP, RINN) is res_high_po, 2 um wide and 306.3 um long (49.92 kOhm at tt), hard-wired from va_p and va_n to four nfet_g5v0d10v5 switches (W 4 um, L 0.5 um) at the virtual grounds vg_p and vg_n. The switches combine the output chopper of the CCCA path and the blanking. Their on-resistance does not depend on the signal because both terminals stay within a few millivolts of the virtual ground. R_cal (RCALP, RCALN) has the geometry of R_in and reaches the virtual grounds from ramp_p and ramp_n through two switches equal to the chopper switches. A positive ramp_p - ramp_n, like a positive va_p - va_n with och_a high, drives vint_p - vint_n negative.
 
-| och_a | och_b | connection |
-|---|---|---|
-| high | low | va_p to vg_p, va_n to vg_n |
-| low | high | va_p to vg_n, va_n to vg_p |
-| low | low | input open |
+The plates sit between the virtual ground (top plate) and the plate node cap_p or cap_n. C_int is 14 plates and the bank adds 1, 2, 4 and 8 plates, selected by bank3 to bank0. One plate is a cap_mim_m3_1 of 30.94 x 30.94 um, 1.94 pF at tt. A selected plate connects to the plate node through an nfet_g5v0d10v5 whose width scales with the plate (4 um per plate). A plate that is switched out is shorted to its own virtual ground, so it neither floats nor loads the virtual ground. MOUTP and MOUTN (56/0.5 um) join the plate nodes to vint_p and vint_n, MPREP and MPREN (8/0.5 um) join them to th_p and th_n, and MRSTP and MRSTN (4/0.5 um) join vint to the virtual grounds. Every switch gate is driven from pvdd through hv_level_shifter.
 
-R_cal (RCALP, RCALN) has the geometry of R_in and reaches the virtual grounds from ramp_p and ramp_n through two switches equal to the chopper switches, closed while ramp_en is high. A positive ramp_p - ramp_n drives vint_p - vint_n negative.
+| int_reset | int_preset | ramp_en | och_a, och_b | state |
+|---|---|---|---|---|
+| high | low | low | low | reset, plates shorted, amplifier in unity gain |
+| high | high | low | low | preset, plates between the virtual grounds and the threshold taps |
+| low | low | low | low | hold, input open |
+| low | low | high | low | ramp from the ramp taps through R_cal |
+| low | low | low | one high | normal operation |
 
-The feedback capacitance per side is C_int of 28.8 pF (16 plates) plus a binary bank of 1, 2, 4 and 8 plates selected by bank3 to bank0. One plate is a cap_mim_m3_1 of 29.85 x 29.85 um, which is 1.800 pF at tt including the edge term. Top plates face the virtual ground. A selected plate connects to vint through an nfet_g5v0d10v5 whose width scales with the plate (4 um per plate). A plate that is switched out is shorted to its own virtual ground by a second switch, so it neither floats nor loads the virtual ground or vint. Parking it on vcm instead puts up to 27 pF on each virtual ground at bank code 0. With an earlier sizing of the amplifier (8 pF Miller capacitors, 10 uA per input device) that made the calibration error described under limitations three times larger at code 0 (-6.3 % against -2.1 % in the calramp run at tt).
+In the preset the amplifier holds its virtual grounds at its own offset through the reset switches, and the threshold charges the plates. When the reset opens, the virtual grounds float on the plates and keep their charge. The preset switches then open and the plate nodes join the amplifier output, which has to move by about 0.3 V per side, and the virtual grounds move by up to 0.4 V differentially while it does. The logic therefore ends the preset 20 MCLK before the ramp. After 200 ns the virtual grounds are back within 0.1 mV of their place in the preset, and the plates hold th_p - th_n within 0.1 mV. The bank code changes only while the reset is asserted.
 
-int_reset shorts vint_p to vg_p and vint_n to vg_n through nfet_g5v0d10v5 switches (W 4 um, 33 ns on 55.8 pF). The bank code must change only while the reset is asserted.
+## Bank range
 
-All switch gates are driven from pvdd through hv_level_shifter, which gives each bank bit its selecting and its parking phase.
+The bank must reach 2.00 us at the extremes of R x C and keep a step of room at both ends. In the kit, res_high_po has 325 Ohm per square with corners of +45 and -48 Ohm, a head resistance of 346 Ohm per square with corners of +-12.5 %, a body temperature coefficient of 0.514e-3 per K from 30 C, and a width that the transistor corner moves by 11 nm. The MIM plate has 2.0 fF per um2 with corners of +0.23 and -0.22 fF per um2, and an edge term of 0.15 um on each side with corners of +-0.095 um. R x C is therefore 1.327 of typical with fast transistors, R and C high at 85 C, and 0.734 of typical with slow transistors, R and C low at -20 C, a ratio of 1.81. With N0 fixed plates and 15 switched, the target keeps a step of room at both ends only if (N0 + 14) / (N0 + 1) exceeds that ratio, which needs N0 of 15 or fewer. The half step at the top end must stay under 3.7 %, the 6 % of the specification less the 2.3 % of the other terms below, which needs N0 of 13 or more. C_int is 14 plates, and the plate is sized so that the target lies 1.32 steps inside both ends.
+
+| time-constant error after trim, worst case | % |
+|---|---|
+| bank quantization, rounded, half of the step at code 1 with R and C high | 3.2 |
+| decision, systematic and 3 sigma (cal_comparator page) | 0.4 |
+| divider ratio, tap resistance term and the shared switches | 0.1 |
+| calibration path against R_in, integrator settling | 0.3 |
+| switch resistance and bank parasitics, inside the measured steps | 0.0 |
+| linear sum (limit 6) | 4.0 |
 
 ## Ports
 
@@ -36,77 +47,41 @@ All switch gates are driven from pvdd through hv_level_shifter, which gives each
 |---|---|---|
 | va_p, va_n | in | CCCA output, into R_in |
 | ramp_p, ramp_n | in | ramp taps of cal_comparator, into R_cal |
+| th_p, th_n | in | threshold taps of cal_comparator, into the preset switches |
 | amp_p, amp_n | out | amplifier outputs, tied to vint_p, vint_n in inucap_core |
-| vint_p, vint_n | inout | integrator outputs, every feedback element and load |
+| vint_p, vint_n | inout | integrator outputs, every load |
 | cmfb_out | out | common-mode amplifier output, tied to cmfb_in in inucap_core |
 | cmfb_in | in | gate of the controlled tail device |
 | vcm | in | 0.9 V common-mode reference from ccca_amp, used by the common-mode loop only |
 | och_a, och_b | in | input chopper and blanking, 1.8 V logic |
 | ramp_en | in | calibration input, 1.8 V logic |
-| int_reset | in | reset of the feedback capacitors, 1.8 V logic |
+| int_reset | in | reset of the plates, amplifier in unity gain, 1.8 V logic |
+| int_preset | in | plates onto the threshold taps and off vint, 1.8 V logic |
 | bank3 to bank0 | in | capacitor bank code, 1.8 V logic |
 | ib | inout | 10 uA bias sunk from the testbench |
 | avdd, pvdd, avss | supply | 1.8 V, 3.6 V switch drive, ground |
 
 ## Results
 
-All figures come from schematic simulation of cells/integrator.sch in ngspice with the corner headers of the sign-off set-up, junction areas and the estimated wire loads of the schematic. Unless stated otherwise the testbench holds va at vcm, drives the logic inputs from ideal sources and loads each vint with 1 pF and the inputs of cal_comparator. The run names refer to the development testbenches listed at the end.
+Every figure below comes from schematic simulation in ngspice with the kit's corner models and the estimated wire loads of the schematic.
 
-| figure | tt | ss_hot | ff_cold | ss_cold | run |
-|---|---|---|---|---|---|
-| supply current from avdd, ib included | 261 uA (0.47 mW) | 267 uA | 254 uA | 252 uA | op |
-| output common mode, vdd/2 as reference | +1.6 mV | +1.0 mV | +0.8 mV | +0.1 mV | op |
-| differential loop gain at 10 Hz | 84.3 dB | 83.9 dB | 84.3 dB | 84.0 dB | stab |
-| differential phase margin, code 0 / 15 | 73.9 / 70.5 deg | 78.9 / 76.2 deg | 67.9 / 63.7 deg | 81.0 / 78.1 deg | stab |
-| differential unity-gain frequency, code 0 / 15 | 8.6 / 9.3 MHz | 7.0 / 7.6 MHz | 10.4 / 11.3 MHz | 9.2 / 10.0 MHz | stab |
-| differential gain margin, worst code | 10.2 dB | 9.9 dB | 10.7 dB | 8.0 dB | stab |
-| common-mode phase margin, worst code | 64.8 deg | 63.4 deg | 64.2 deg | 62.8 deg | stab |
-| common-mode unity-gain frequency | 1.08 MHz | 0.82 MHz | 1.37 MHz | 0.98 MHz | stab |
-| phase margin with the input open, differential / common mode | 69.6 / 64.3 deg | 75.5 / 60.2 deg | 62.7 / 63.9 deg | 77.4 / 61.1 deg | stab_open |
-| amplifier gain at vint_p - vint_n = 1.2 V | 81.1 dB | 77.9 dB | 82.3 dB | 80.0 dB | swing |
-| output range per side with gain above 60 dB, about vdd/2 | +-0.77 V | +-0.71 V | +-0.80 V | +-0.74 V | swing |
-| time constant through R_in, code 0 | 1.474 us | 1.937 us | 1.095 us | 1.825 us | ramp |
-| time constant through R_in, code 15 | 2.842 us | 3.734 us | 2.109 us | 3.520 us | ramp |
-| reset from vint_p - vint_n = -1.2 V, code 15, difference within 1 mV | 385 ns | | | 346 ns | reset |
-| the same, each side within 1 mV | 1027 ns | | | 1086 ns | reset |
-| output common mode within 20 mV of vdd/2 after a 1 us supply ramp, int_reset high | 2.45 us | | 2.52 us | 2.36 us | startup |
+benches/integrator_tau.sp releases the reset, steps va_p - va_n by 0.25 V through 200 Ohm with och_a high, and takes the time constant from the slope of vint against the input at the pins over 1.2 us. `make characterise` runs it at the four corners.
 
-The time constant is taken from the slope of vint_p - vint_n for va_p - va_n = 0.5 V with och_a high. The target of 2.00 us lies inside the bank range at every corner. At ss_hot code 0 is 3.2 % below it and the search there ends at code 0 or 1.
+| time constant through R_in | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| code 0 | 1.381 us | 1.813 us | 1.026 us | 1.711 us |
+| code 1 | 1.479 us | 1.941 us | 1.099 us | 1.832 us |
+| code 14 | 2.748 us | 3.606 us | 2.041 us | 3.406 us |
+| code 15 | 2.845 us | 3.734 us | 2.113 us | 3.527 us |
 
-| figure at tt | value | run |
-|---|---|---|
-| input offset, 30 seeds, sigma | 0.162 mV | offset |
-| input offset, 3 sigma, divided by 7.88 (DAC input) | 61.6 uV | offset |
-| input-referred noise, 20 Hz to 20 kHz | 3.65 uVrms | noise |
-| the same at the DAC input | 0.46 uVrms | noise |
-| noise density at 20 Hz, 1 kHz, 20 kHz | 201, 40, 17 nV/rtHz | noise |
+The crossed corners were run outside CI with a corner header of their own, at 1.71 V: fast transistors with R and C high at 85 C give 1.830, 1.959, 3.638 and 3.768 us at codes 0, 1, 14 and 15, and slow transistors with R and C low at -20 C give 1.018, 1.090, 2.023 and 2.095 us. The target lies 1.32 steps above code 0 in the first and 1.32 steps below code 15 in the second.
 
-The offset run closes the reset switches with the input open, which makes vint_p - vint_n equal to the input-referred offset. The noise run uses the same connection. The input pair gives 2.5 uVrms per device and the loads 0.66 uVrms per device, flicker included. The fully-on nfet_g5v0d10v5 switches (reset, parking) report NaN contributions in the kit's model. Their thermal noise at about 600 Ohm would be near 0.2 uVrms in total and does not change the figure.
+benches/cal.sp runs the integrator, the comparator and the logic (rtl/inucap_logic.sv in d_cosim) with the buffers of inucap_core: supply ramp, reset, calibration to cal_done, then a step of 0.25 V into R_in and the time constant from the slope of vint in the first frame with och_a high. The CCCA is replaced by a source of 200 Ohm and vcm by a divider of 15 kOhm.
+
+CALTABLE
+
+The stability bench (benches/stability.sp, bank code 15) gives the integrator loop 69.2 degrees of phase margin and its common-mode loop 64.6 degrees at tt.
 
 ## Limitations
 
-The comparator is clocked about 10 ns after the input opens. At that instant vint has not settled. The input current that stops flows through the amplifier's output impedance, and the virtual-ground error of the ramp has not decayed. The calramp run ramps from ideal 0.5 V taps for 64 MCLK periods and compares vint_p - vint_n 10 ns after the input opens with its settled value:
-
-| code | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| 0 | +0.59 % | +0.55 % | +0.59 % | +0.58 % |
-| 15 | +2.18 % | +2.48 % | +1.89 % | +2.16 % |
-
-The error reads the time constant short, and the trim ends long by the same amount. vint settles to within 0.01 % of its final value 100 ns after the input opens. The settled value gives the same time constant as the normal path within 0.25 %.
-
-The reset brings vint_p - vint_n within 1 mV in under 400 ns. The common mode dips by about 50 mV while the amplifier slews and needs about 1.1 us to return within 1 mV, which is not well under a frame.
-
-## Development testbenches
-
-| run | what it does |
-|---|---|
-| op | operating point, supply current and output common mode, code 0 |
-| stab | Tian probes between amp and vint (differential) and between cmfb_out and cmfb_in (common mode), och_a high, codes 0 and 15 |
-| stab_open | as stab with och_a low and ramp_en high, ramp taps through 1 GOhm |
-| swing | ideal servo on va holds vint_p - vint_n at each value of a DC sweep, gain from the virtual-ground voltage |
-| ramp | reset, then va_p - va_n = 0.5 V with och_a high, slope of vint |
-| calramp | reset, then ramp_en for 64 MCLK periods from ideal taps, vint 10 ns after and long after the input opens |
-| reset | ramp to vint_p - vint_n = -1.2 V, input open, then int_reset |
-| startup | avdd, pvdd, vcm and ib ramp over 1 us with int_reset high and the input open |
-| offset | reset closed, input open, 30 fixed seeds with the kit's mismatch models |
-| noise | .noise of vint_p - vint_n with the reset closed and the input open |
+The preset ends 20 MCLK before the ramp, so it has 38 MCLK after the bank update to charge the plates through the threshold taps, about eight time constants at the largest bank code. The common mode of vint returns to vcm about 0.3 us after the preset, which does not touch the difference.
