@@ -79,47 +79,76 @@ let ramp_mv = ramp_v * 1e3
 let threshold_ratio = th_v / ramp_v
 print ramp_mv threshold_ratio
 let slope = (vint_a - vint_b) / (t_b - t_a)
-let low = ramp + vint_settled / slope - 8n
-let high = low + 16n
+let zero = ramp + vint_settled / slope
 set th_v = "$&th_v"
-set low = "$&low"
-set high = "$&high"
-set vint_low = 1
-set vint_high = -1
 
-* bisection on the ramp length: out high means that the ramp has passed the threshold
-set k = 0
-while $k < 9
-  let ramp = ($low + $high) / 2
-  alterparam t_ramp = $&ramp
+* the bracket spans +-12 ns of ramp, more than +-0.8 % of the threshold at every corner
+* out high means that the ramp has passed the threshold
+let end_low = zero - 12n
+let end_high = zero + 12n
+set end_low = "$&end_low"
+set end_high = "$&end_high"
+set ends = ( $end_low $end_high )
+set k = 1
+foreach length $ends
+  alterparam t_ramp = $length
   reset
-  let stop = t_ramp_start + ramp + 170n
+  let stop = t_ramp_start + $length + 170n
   tran 5n $&stop
-  let before = t_ramp_start + ramp + 109n
-  let after = t_ramp_start + ramp + 129n
+  let before = t_ramp_start + $length + 109n
+  let after = t_ramp_start + $length + 129n
   meas tran vint_clk find v(vint) at = $&before
   meas tran decision find v(cmp_out) at = $&after
-  if decision > 0.9
-    set high = "$&ramp"
-    set vint_high = "$&vint_clk"
-  else
-    set low = "$&ramp"
+  if $k = 1
     set vint_low = "$&vint_clk"
+    let passed_low = decision > 0.9
+    set passed_low = "$&passed_low"
+  else
+    set vint_high = "$&vint_clk"
+    let passed_high = decision > 0.9
+    set passed_high = "$&passed_high"
   end
-  let next = $k + 1
-  set k = "$&next"
+  set k = 2
 end
 
-* both ends of the last bracket must have been decided, or the bracket missed the trip point
+* a trip point outside the bracket is reported at the bracket's end, past the limit
+if $passed_low = 1
+  echo "note: the decision passed at the short end of the bracket, so the trip point lies above it"
+  set vint_high = $vint_low
+else
+  if $passed_high = 0
+    echo "note: the decision did not pass at the long end of the bracket, so the trip point lies below it"
+    set vint_low = $vint_high
+  else
+    set low = $end_low
+    set high = $end_high
+    set k = 0
+    while $k < 9
+      let ramp = ($low + $high) / 2
+      alterparam t_ramp = $&ramp
+      reset
+      let stop = t_ramp_start + ramp + 170n
+      tran 5n $&stop
+      let before = t_ramp_start + ramp + 109n
+      let after = t_ramp_start + ramp + 129n
+      meas tran vint_clk find v(vint) at = $&before
+      meas tran decision find v(cmp_out) at = $&after
+      if decision > 0.9
+        set high = "$&ramp"
+        set vint_high = "$&vint_clk"
+      else
+        set low = "$&ramp"
+        set vint_low = "$&vint_clk"
+      end
+      let next = $k + 1
+      set k = "$&next"
+    end
+  end
+end
+
 let trip_mv = ($vint_low + $vint_high) / 2 * 1e3
 let resolution_mv = ($vint_low - $vint_high) * 1e3
 let th_mv = $th_v * 1e3
-if $vint_low > 0.5
-  echo "Error: no decision below the threshold inside the bracket"
-end
-if $vint_high < -0.5
-  echo "Error: no decision above the threshold inside the bracket"
-end
 let trip_error_pct = trip_mv / th_mv * 100
 print th_mv trip_mv resolution_mv trip_error_pct
 .endc

@@ -16,7 +16,7 @@ All bias currents are mirrored from the diode MB0, which sinks the 10 uA that th
 
 R_in (RINP, RINN) is res_high_po, 2 um wide and 306.3 um long (49.92 kOhm at tt), hard-wired from va_p and va_n to four nfet_g5v0d10v5 switches (W 4 um, L 0.5 um) at the virtual grounds vg_p and vg_n. The switches combine the output chopper of the CCCA path and the blanking. Their on-resistance does not depend on the signal because both terminals stay within a few millivolts of the virtual ground. R_cal (RCALP, RCALN) has the geometry of R_in and reaches the virtual grounds from ramp_p and ramp_n through two switches equal to the chopper switches. A positive ramp_p - ramp_n, like a positive va_p - va_n with och_a high, drives vint_p - vint_n negative.
 
-The plates sit between the virtual ground (top plate) and the plate node cap_p or cap_n. C_int is 14 plates and the bank adds 1, 2, 4 and 8 plates, selected by bank3 to bank0. One plate is a cap_mim_m3_1 of 30.94 x 30.94 um, 1.94 pF at tt. A selected plate connects to the plate node through an nfet_g5v0d10v5 whose width scales with the plate (4 um per plate). A plate that is switched out is shorted to its own virtual ground, so it neither floats nor loads the virtual ground. MOUTP and MOUTN (56/0.5 um) join the plate nodes to vint_p and vint_n, MPREP and MPREN (8/0.5 um) join them to th_p and th_n, and MRSTP and MRSTN (4/0.5 um) join vint to the virtual grounds. Every switch gate is driven from pvdd through hv_level_shifter.
+The plates sit between the virtual ground (top plate) and the plate node cap_p or cap_n. C_int is 14 plates and the bank adds 1, 2, 4 and 8 plates, selected by bank3 to bank0. One plate is a cap_mim_m3_1 of 30.94 x 30.94 um, 1.93 pF at tt. A selected plate connects to the plate node through an nfet_g5v0d10v5 whose width scales with the plate (4 um per plate). A plate that is switched out is shorted to its own virtual ground, so it neither floats nor loads the virtual ground. MOUTP and MOUTN (56/0.5 um) join the plate nodes to vint_p and vint_n, MPREP and MPREN (8/0.5 um) join them to th_p and th_n, and MRSTP and MRSTN (4/0.5 um) join vint to the virtual grounds. Every switch gate is driven from pvdd through hv_level_shifter.
 
 | int_reset | int_preset | ramp_en | och_a, och_b | state |
 |---|---|---|---|---|
@@ -26,20 +26,21 @@ The plates sit between the virtual ground (top plate) and the plate node cap_p o
 | low | low | high | low | ramp from the ramp taps through R_cal |
 | low | low | low | one high | normal operation |
 
-In the preset the amplifier holds its virtual grounds at its own offset through the reset switches, and the threshold charges the plates. When the reset opens, the virtual grounds float on the plates and keep their charge. The preset switches then open and the plate nodes join the amplifier output, which has to move by about 0.3 V per side, and the virtual grounds move by up to 0.4 V differentially while it does. The logic therefore ends the preset 20 MCLK before the ramp. After 200 ns the virtual grounds are back within 0.1 mV of their place in the preset, and the plates hold th_p - th_n within 0.1 mV. The bank code changes only while the reset is asserted.
+In the preset the amplifier holds its virtual grounds at its own offset through the reset switches, and the threshold charges the plates. When the reset opens, the virtual grounds float on the plates and keep their charge. The preset switches then open and the plate nodes join the amplifier output, which has to move by about 0.3 V per side, and the virtual grounds move by up to 0.4 V differentially while it does. The logic therefore ends the preset 20 MCLK before the ramp. Just before the ramp, vint_p - vint_n lies within 0.4 mV (0.07 % of the threshold) of th_p - th_n in the calibration bench at every corner. The bank code changes only while the reset is asserted.
 
 ## Bank range
 
-The bank must reach 2.00 us at the extremes of R x C and keep a step of room at both ends. In the kit, res_high_po has 325 Ohm per square with corners of +45 and -48 Ohm, a head resistance of 346 Ohm per square with corners of +-12.5 %, a body temperature coefficient of 0.514e-3 per K from 30 C, and a width that the transistor corner moves by 11 nm. The MIM plate has 2.0 fF per um2 with corners of +0.23 and -0.22 fF per um2, and an edge term of 0.15 um on each side with corners of +-0.095 um. R x C is therefore 1.327 of typical with fast transistors, R and C high at 85 C, and 0.734 of typical with slow transistors, R and C low at -20 C, a ratio of 1.81. With N0 fixed plates and 15 switched, the target keeps a step of room at both ends only if (N0 + 14) / (N0 + 1) exceeds that ratio, which needs N0 of 15 or fewer. The half step at the top end must stay under 3.7 %, the 6 % of the specification less the 2.3 % of the other terms below, which needs N0 of 13 or more. C_int is 14 plates, and the plate is sized so that the target lies 1.32 steps inside both ends.
+The bank must reach 2.00 us at the extremes of R x C and keep a step of room at both ends. In the kit, res_high_po has 325 Ohm per square with corners of +45 and -48 Ohm, a head resistance of 346 Ohm per square with corners of +-12.5 %, a body temperature coefficient of 0.514e-3 per K from 30 C, and a width that the transistor corner moves by 11 nm. The MIM plate has 2.0 fF per um2 with corners of +0.23 and -0.22 fF per um2, and an edge term of 0.15 um on each side with corners of +-0.095 um. R x C is therefore 1.327 of typical with fast transistors, R and C high at 85 C, and 0.734 of typical with slow transistors, R and C low at -20 C, a ratio of 1.81. With N0 fixed plates and 15 switched, the target keeps a step of room at both ends only if (N0 + 14) / (N0 + 1) exceeds that ratio, which needs N0 of 15 or fewer. The half step at the top end must stay under 3.7 %, the 6 % of the specification less the 2.3 % that the architecture budgets for the other terms, which needs N0 of 13 or more. C_int is 14 plates, and the plate is sized so that the target lies 1.32 steps inside both ends.
 
 | time-constant error after trim, worst case | % |
 |---|---|
 | bank quantization, rounded, half of the step at code 1 with R and C high | 3.2 |
 | decision, systematic and 3 sigma (cal_comparator page) | 0.4 |
 | divider ratio, tap resistance term and the shared switches | 0.1 |
-| calibration path against R_in, integrator settling | 0.3 |
-| switch resistance and bank parasitics, inside the measured steps | 0.0 |
+| calibration path against R_in, preset and settling | 0.3 |
 | linear sum (limit 6) | 4.0 |
+
+The switch resistance and the parasitics of the bank are inside the measured steps, and the divider term is the largest distance of the ratio from 0.6215 at the four corners.
 
 ## Ports
 
@@ -78,7 +79,25 @@ The crossed corners were run outside CI with a corner header of their own, at 1.
 
 benches/cal.sp runs the integrator, the comparator and the logic (rtl/inucap_logic.sv in d_cosim) with the buffers of inucap_core: supply ramp, reset, calibration to cal_done, then a step of 0.25 V into R_in and the time constant from the slope of vint in the first frame with och_a high. The CCCA is replaced by a source of 200 Ohm and vcm by a divider of 15 kOhm.
 
-CALTABLE
+| calibration | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| bank code, no mismatch | 6 | 1 | 14 | 2 |
+| time constant error, no mismatch | -1.37 % | -2.66 % | +2.34 % | -2.17 % |
+| time constant error, 30 seeds, lowest and highest | -1.54 %, +3.58 % | -2.82 %, -2.52 % | +2.16 %, +2.49 % | -2.34 %, -2.03 % |
+| bank codes in 30 seeds | 6 (24 seeds), 7 (6 seeds) | 1 | 14 | 2 |
+| calibration done after reset | 13.2 us | 13.2 us | 13.2 us | 13.2 us |
+
+The row cal_tau holds the 30 seeds at tt and cal_tau_corners the four corners, and `make cal-seeds` runs 30 seeds at each corner. At tt the time constant at code 7 (2.07 us) lies within 0.3 % of the threshold, so the comparator's offset decides between codes 6 and 7 there. A run takes 35 to 60 s of CPU per seed at one corner on a shared machine, so the 30 seeds at tt cost about 25 CPU minutes in CI.
+
+`make cal-sweep` runs the same bench at 1.71, 1.80 and 1.89 V and at -20, 27 and 85 C with the process and passives of each corner. The supply moved no error by more than 0.03 %, so the table gives the range over the three supplies and the bank code.
+
+| process and passives | -20 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | +1.10 to +1.13 % (7) | -1.38 to -1.35 % (6) | +2.19 to +2.24 % (6) |
+| ss, R and C high | -2.17 to -2.15 % (2) | +0.14 to +0.18 % (2) | -2.66 to -2.62 % (1) |
+| ff, R and C low | +2.32 to +2.34 % (14) | +1.09 to +1.12 % (13) | +0.98 to +1.01 % (12) |
+
+The crossed corners were run once each outside CI, with a corner header of their own at 1.71 V. Fast transistors with R and C high at 85 C gave -1.76 % at code 1, and slow transistors with R and C low at -20 C gave +1.38 % at code 14.
 
 The stability bench (benches/stability.sp, bank code 15) gives the integrator loop 69.2 degrees of phase margin and its common-mode loop 64.6 degrees at tt.
 
