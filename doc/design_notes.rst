@@ -195,8 +195,8 @@ move by about 0.3 V per side, and the virtual grounds, floating on the plates, m
 differentially for about 150 ns. The current through R_cal follows the virtual ground, so the ramp
 delivered 1.7 % more charge than its taps and 64 MCLK account for. The search then kept code 7 at
 tt, whose time constant through R_in measured 2.092 us, +4.6 % (benches/cal.sp, tt, schematic). The
-preset now ends 20 MCLK before the ramp. The virtual grounds are back within 0.1 mV when the ramp
-starts, and the calibration and the path through R_in agree within 0.3 %.
+preset now ends 20 MCLK before the ramp. When the ramp starts, vint_p - vint_n lies within 0.4 mV
+of th_p - th_n at every corner, and the calibration and the path through R_in agree within 0.3 %.
 
 Range of the bank
 -----------------
@@ -208,6 +208,21 @@ R and C high only 2.4 % from the target, less than a step, and a bank of 16 fixe
 switched ones cannot keep a step of room at both ends of that range. C_int is now 14 plates of
 30.94 um, which puts the target 1.32 steps inside both ends (benches/integrator_tau.sp, crossed
 corners, schematic), and the threshold sits 3.15 % above the target, half of the largest step.
+
+Speaker common mode in the whole testbench at ss_cold
+------------------------------------------------------
+
+With the preset and the new bank, the whole bench at ss_cold calibrated to code 2 (-2.24 %), but the
+run was void, because the speaker's common mode rang at about 95 kHz and reached 70.8 mV from 1.8 V.
+The IP's own waveforms were nearly those of the previous cells: the common modes of vint and V_A
+stayed within 1 mV of the same ranges, and vint_p - vint_n followed the same course. The ring
+depends on the time step instead (whole bench with a waveform dump added, ss_cold, schematic). At
+ss_cold with the previous cells the common mode moved 12.2 mV with the bench's 10 ns step and 36.8
+mV with 5 ns. With the present cells it moved 70.8 mV with 10 ns and 35.4 mV with 5 ns, and with 5
+ns the ring started before the loop closed, while the PWM idles at 50 %. The excitation therefore
+comes from the way the time step resolves the PWM's edges in the testbench loop, and the high-Q
+common mode of the filter keeps it. The testbench loop is not changed here, so the void check of the
+whole bench stays at the mercy of the time step until its PWM edges are resolved.
 
 Start-up with an input offset
 -----------------------------

@@ -19,9 +19,13 @@ that the design carries and the bench or test that covers it.
        could not reach 2.00 us at ff_cold (-9.9 %), and a plain search truncates, so its error is a
        whole step.
      - blocking
-     - C_int of 28.8 pF plus a 4-bit bank of 1.8 pF steps on MIM plates of 20 um or more, R_in at
-       least 1 um wide, and a threshold half a step beyond the target so that the search rounds.
-     - whole.tau_error_pct at every corner; the crossed corners outside CI
+     - C_int of 14 plates plus a 4-bit bank of 1, 2, 4 and 8 plates, each plate a MIM square of
+       30.94 um (1.93 pF at tt), R_in 2 um wide, and a threshold 3.15 % beyond the target, half of
+       the largest step, so that the search rounds.
+     - whole.tau_error_pct and cal_tau_corners at every corner, bank_floor and bank_ceiling; the
+       calibration bench once at each crossed corner at 1.71 V, outside CI: -1.76 % at code 1 with
+       fast transistors and R and C high at 85 C, +1.38 % at code 14 with slow transistors and R and
+       C low at -20 C
    * - R2
      - With the comparator clocked at count 1, the next step's reset and bank bit had already moved
        vint, so every decision read low and the search ended at code 0.
