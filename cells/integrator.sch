@@ -245,25 +245,25 @@ C {devices/lab_pin.sym} 420 1370 2 0 {name=lMRSTPd lab=vint_p}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=lMRSTPg lab=int_reset_hv}
 C {devices/lab_pin.sym} 420 1430 2 0 {name=lMRSTPs lab=vg_p}
 C {devices/lab_pin.sym} 420 1400 2 0 {name=lMRSTPb lab=avss}
-T {reset, 34 ns on 55.8 pF} 340 1450 0 0 0.2 0.2 {}
+T {reset, 35 ns on 56 pF} 340 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1400 0 0 {name=MRSTN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 2 0 {name=lMRSTNd lab=vint_n}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=lMRSTNg lab=int_reset_hv}
 C {devices/lab_pin.sym} 620 1430 2 0 {name=lMRSTNs lab=vg_n}
 C {devices/lab_pin.sym} 620 1400 2 0 {name=lMRSTNb lab=avss}
-T {reset, 34 ns on 55.8 pF} 540 1450 0 0 0.2 0.2 {}
+T {reset, 35 ns on 56 pF} 540 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CINTP W=30.94 L=30.94 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 2 0 {name=lCINTPc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 1630 2 0 {name=lCINTPc1 lab=cap_p}
-T {16 plates, 28.8 pF} -60 1650 0 0 0.2 0.2 {}
+T {14 plates, 27.1 pF, target 1.3 steps inside the bank} -60 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CINTN W=30.94 L=30.94 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1570 2 0 {name=lCINTNc0 lab=vg_n}
 C {devices/lab_pin.sym} 200 1630 2 0 {name=lCINTNc1 lab=cap_n}
-T {16 plates, 28.8 pF} 140 1650 0 0 0.2 0.2 {}
+T {14 plates, 27.1 pF, target 1.3 steps inside the bank} 140 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CB0P W=30.94 L=30.94 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 2 0 {name=lCB0Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 1830 2 0 {name=lCB0Pc1 lab=plate_p0}
-T {1 plate, 1.8 pF} -60 1850 0 0 0.2 0.2 {}
+T {1 plate, 1.93 pF} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1800 0 0 {name=MBON0P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 2 0 {name=lMBON0Pd lab=plate_p0}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=lMBON0Pg lab=bank_on0}
@@ -279,7 +279,7 @@ T {shorts the plate when out} 340 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CB0N W=30.94 L=30.94 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1770 2 0 {name=lCB0Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 1830 2 0 {name=lCB0Nc1 lab=plate_n0}
-T {1 plate, 1.8 pF} 540 1850 0 0 0.2 0.2 {}
+T {1 plate, 1.93 pF} 540 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MBON0N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 2 0 {name=lMBON0Nd lab=plate_n0}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=lMBON0Ng lab=bank_on0}
@@ -295,7 +295,7 @@ T {shorts the plate when out} 940 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CB1P W=30.94 L=30.94 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 2 0 {name=lCB1Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2030 2 0 {name=lCB1Pc1 lab=plate_p1}
-T {2 plates, 3.6 pF} -60 2050 0 0 0.2 0.2 {}
+T {2 plates, 3.87 pF} -60 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2000 0 0 {name=MBON1P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1970 2 0 {name=lMBON1Pd lab=plate_p1}
 C {devices/lab_pin.sym} 180 2000 0 0 {name=lMBON1Pg lab=bank_on1}
@@ -311,7 +311,7 @@ T {shorts the plate when out} 340 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=CB1N W=30.94 L=30.94 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 2 0 {name=lCB1Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2030 2 0 {name=lCB1Nc1 lab=plate_n1}
-T {2 plates, 3.6 pF} 540 2050 0 0 0.2 0.2 {}
+T {2 plates, 3.87 pF} 540 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2000 0 0 {name=MBON1N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1970 2 0 {name=lMBON1Nd lab=plate_n1}
 C {devices/lab_pin.sym} 780 2000 0 0 {name=lMBON1Ng lab=bank_on1}
@@ -327,7 +327,7 @@ T {shorts the plate when out} 940 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CB2P W=30.94 L=30.94 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2170 2 0 {name=lCB2Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2230 2 0 {name=lCB2Pc1 lab=plate_p2}
-T {4 plates, 7.2 pF} -60 2250 0 0 0.2 0.2 {}
+T {4 plates, 7.73 pF} -60 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2200 0 0 {name=MBON2P L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2170 2 0 {name=lMBON2Pd lab=plate_p2}
 C {devices/lab_pin.sym} 180 2200 0 0 {name=lMBON2Pg lab=bank_on2}
@@ -343,7 +343,7 @@ T {shorts the plate when out} 340 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CB2N W=30.94 L=30.94 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2170 2 0 {name=lCB2Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2230 2 0 {name=lCB2Nc1 lab=plate_n2}
-T {4 plates, 7.2 pF} 540 2250 0 0 0.2 0.2 {}
+T {4 plates, 7.73 pF} 540 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2200 0 0 {name=MBON2N L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2170 2 0 {name=lMBON2Nd lab=plate_n2}
 C {devices/lab_pin.sym} 780 2200 0 0 {name=lMBON2Ng lab=bank_on2}
@@ -359,7 +359,7 @@ T {shorts the plate when out} 940 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CB3P W=30.94 L=30.94 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 2 0 {name=lCB3Pc0 lab=vg_p}
 C {devices/lab_pin.sym} 0 2430 2 0 {name=lCB3Pc1 lab=plate_p3}
-T {8 plates, 14.4 pF} -60 2450 0 0 0.2 0.2 {}
+T {8 plates, 15.5 pF} -60 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2400 0 0 {name=MBON3P L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2370 2 0 {name=lMBON3Pd lab=plate_p3}
 C {devices/lab_pin.sym} 180 2400 0 0 {name=lMBON3Pg lab=bank_on3}
@@ -375,7 +375,7 @@ T {shorts the plate when out} 340 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=CB3N W=30.94 L=30.94 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2370 2 0 {name=lCB3Nc0 lab=vg_n}
 C {devices/lab_pin.sym} 600 2430 2 0 {name=lCB3Nc1 lab=plate_n3}
-T {8 plates, 14.4 pF} 540 2450 0 0 0.2 0.2 {}
+T {8 plates, 15.5 pF} 540 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2400 0 0 {name=MBON3N L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 2 0 {name=lMBON3Nd lab=plate_n3}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=lMBON3Ng lab=bank_on3}
