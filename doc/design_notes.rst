@@ -232,10 +232,52 @@ specification's 6 %. At tt code 6 (about 2.02 us) lies 1.3 % below the threshold
 search should have kept it. At ss_cold the ramp with code 1 ends about 14 mV above the threshold and
 the comparator still decided low. The comparator compares two differences of about 0.3 V in one
 StrongARM, and its trip point moves by about 1.8 mV for each millivolt of common-mode difference
-between vint and the threshold taps (cal_comparator page). Its random offset is also five times its
-budget. A comparator that takes the difference before the latch, or a pre-amplifier with offset
-storage, is the fix that the next revision needs. At ss_hot the bank cannot reach below code 0,
-whose time constant is already 3.2 % short.
+between vint and the threshold taps. Its random offset was also five times its budget, and at
+ss_hot the bank could not reach below code 0, whose time constant was already 3.2 % short.
+
+The integrator's plates are now preset to the threshold taps before each ramp, so that the ramp ends
+at a zero crossing of vint_p - vint_n and the comparator's single input pair sees one small
+difference from two equal sources (cal_comparator page). The threshold is 0.6 V instead of 0.3 V. The
+trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.39 % of the
+threshold at mean plus 3 sigma over 30 seeds at each corner (benches/comparator.sp, schematic).
+
+Preset released into the ramp
+-----------------------------
+
+The first version of the preset ended at the MCLK edge that started the ramp. When the plate nodes
+joined the amplifier output, which sat at the virtual ground during the preset, the output had to
+move by about 0.3 V per side, and the virtual grounds, floating on the plates, moved by up to 0.4 V
+differentially for about 150 ns. The current through R_cal follows the virtual ground, so the ramp
+delivered 1.7 % more charge than its taps and 64 MCLK account for. The search then kept code 7 at
+tt, whose time constant through R_in measured 2.092 us, +4.6 % (benches/cal.sp, tt, schematic). The
+preset now ends 20 MCLK before the ramp. When the ramp starts, vint_p - vint_n lies within 0.4 mV
+of th_p - th_n at every corner, and the calibration and the path through R_in agree within 0.3 %.
+
+Range of the bank
+-----------------
+
+With the kit's res_high_po and MIM corners, its body temperature coefficient and the width that the
+transistor corner gives the resistor, R x C spans 0.734 (slow transistors, R and C low, -20 C) to
+1.327 (fast transistors, R and C high, 85 C) of typical. C_int of 16 plates left code 0 at 85 C with
+R and C high only 2.4 % from the target, less than a step, and a bank of 16 fixed plates and 15
+switched ones cannot keep a step of room at both ends of that range. C_int is now 14 plates of
+30.94 um, which puts the target 1.32 steps inside both ends (benches/integrator_tau.sp, crossed
+corners, schematic), and the threshold sits 3.15 % above the target, half of the largest step.
+
+Speaker common mode in the whole testbench at ss_cold
+------------------------------------------------------
+
+With the preset and the new bank, the whole bench at ss_cold calibrated to code 2 (-2.24 %), but the
+run was void, because the speaker's common mode rang at about 95 kHz and reached 70.8 mV from 1.8 V.
+The IP's own waveforms were nearly those of the previous cells: the common modes of vint and V_A
+stayed within 1 mV of the same ranges, and vint_p - vint_n followed the same course. The ring
+depends on the time step instead (whole bench with a waveform dump added, ss_cold, schematic). At
+ss_cold with the previous cells the common mode moved 12.2 mV with the bench's 10 ns step and 36.8
+mV with 5 ns. With the present cells it moved 70.8 mV with 10 ns and 35.4 mV with 5 ns, and with 5
+ns the ring started before the loop closed, while the PWM idles at 50 %. The excitation therefore
+comes from the way the time step resolves the PWM's edges in the testbench loop, and the high-Q
+common mode of the filter keeps it. The testbench loop is not changed here, so the void check of the
+whole bench stays at the mercy of the time step until its PWM edges are resolved.
 
 Start-up with an input offset
 -----------------------------

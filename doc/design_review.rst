@@ -19,15 +19,20 @@ that the design carries and the bench or test that covers it.
        could not reach 2.00 us at ff_cold (-9.9 %), and a plain search truncates, so its error is a
        whole step.
      - blocking
-     - C_int of 28.8 pF plus a 4-bit bank of 1.8 pF steps on MIM plates of 20 um or more, R_in at
-       least 1 um wide, and a threshold half a step beyond the target so that the search rounds.
-     - whole.tau_error_pct at every corner; the crossed corners outside CI
+     - C_int of 14 plates plus a 4-bit bank of 1, 2, 4 and 8 plates, each plate a MIM square of
+       30.94 um (1.93 pF at tt), R_in 2 um wide, and a threshold 3.15 % beyond the target, half of
+       the largest step, so that the search rounds.
+     - whole.tau_error_pct and cal_tau_corners at every corner, bank_floor and bank_ceiling; the
+       calibration bench once at each crossed corner at 1.71 V, outside CI: -1.76 % at code 1 with
+       fast transistors and R and C high at 85 C, +1.38 % at code 14 with slow transistors and R and
+       C low at -20 C
    * - R2
      - With the comparator clocked at count 1, the next step's reset and bank bit had already moved
        vint, so every decision read low and the search ended at code 0.
      - blocking
-     - The comparator is clocked on the falling MCLK edge inside count 0. The integrator reset
-       starts at count 2 and the bank update at count 3, after the comparator clock has fallen.
+     - The comparator is clocked on the falling MCLK edge inside count 5 of the frame after the
+       ramp, once vint has settled with the input open. The integrator reset and preset start at
+       count 6 and the bank update at count 7, after the comparator clock has fallen.
      - whole.cal_time_us and whole.tau_error_pct; the ordering checks of the logic testbench
    * - R3
      - V_A and the summing node resting together at 0 V is a stable state, and after reset only
@@ -121,6 +126,19 @@ that the design carries and the bench or test that covers it.
      - The source was the V_A short, released while the amplifier ran open loop against it. The loop
        is now closed across C_F during reset, and the DAC halves are equal until release.
      - gain.va_dc_135_mv and gain.va_dc_120_mv within 50 mV at every corner
+   * - R14
+     - The comparator compared two differences of about 0.3 V, so its trip point followed the
+       common-mode difference between vint and the threshold taps and the impedance behind each
+       input. The search ended one or two codes low at every corner (-8.9 % at ss_cold), its offset
+       was 2.6 % of the threshold at 3 sigma, and code 0 at ss_hot was already 3.2 % short.
+     - blocking
+     - The integrator's plates are preset to the threshold before each ramp, so that the comparator
+       decides the sign of vint_p - vint_n with one input pair, and the preset ends 20 MCLK before
+       the ramp. C_int is 14 plates of 30.94 um, which keeps 1.32 steps of room at both ends of the
+       kit's R x C, and the threshold sits 3.15 % above the target.
+     - cal_tau (30 seeds at tt), cal_tau_corners, cmp_trip, cmp_trip_mismatch, bank_floor,
+       bank_ceiling and whole.tau_error_pct; make comparator-mismatch, make cal-seeds and make
+       cal-sweep outside CI, recorded on the cell pages
    * - R15
      - With 5 mV in series with one CCCA input the output common mode sat 45 mV off vcm until the V_A
        short opened, so start-up would miss 5 us under mismatch.
