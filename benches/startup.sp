@@ -76,6 +76,7 @@ rdn0 high_src dac_n0 100
 
 * calibration not started: integrator in reset, its input open, divider on
 rint_reset high int_reset 100
+rint_preset int_preset 0 100
 rcal high cal_en 100
 rocha och_a 0 100
 rochb och_b 0 100
@@ -89,7 +90,7 @@ rclk cmp_clk 0 100
 xcore avdd 0 vref pvdd ib_ccca ib_int outp outn vint_p vint_n cmp_out
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset bank3 bank2 bank1 bank0 cmp_clk inucap_core
++ chop och_a och_b sum_reset va_reset cal_en ramp_en int_reset int_preset bank3 bank2 bank1 bank0 cmp_clk inucap_core
 
 * next-stage loads
 cvintp vint_p 0 1p
