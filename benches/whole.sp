@@ -48,13 +48,16 @@ bspk spk 0 v = v(outp) - v(outn)
 bdemod demod 0 v = (v(xcore.va_p) - v(xcore.va_n)) * (v(xcore.boch_a) - v(xcore.boch_b)) / {vdd}
 bvint vint 0 v = v(vint_p) - v(vint_n)
 bva va 0 v = v(xcore.va_p) - v(xcore.va_n)
-* start-up error: positive while any common mode is off, vcm included
-* judged through the same 20 ns low-pass as the void check, because chopper edges move the summing nodes
-* and V_A for a few nanoseconds inside the blank, which is not what start-up is about
-bstart start_err_raw 0 v = max(max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02),
-+ max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1)), abs(v(xcore.vcm) - v(avdd) / 2) - 0.02)
-rstart start_err_raw start_err 20k
-cstart start_err 0 1p
+* start-up errors: positive while a common mode is off, the integrator's apart from the rest
+* judged through a low-pass of two mclk periods, as in the start-up testbench, because chopper edges move
+* the summing nodes and V_A for a few nanoseconds inside the blank, which is not what start-up is about
+bstart_amp start_amp_raw 0 v = max(max(abs((v(xcore.va_p) + v(xcore.va_n)) / 2 - v(xcore.vcm)) - 0.02, abs(v(xcore.vcm) - v(avdd) / 2) - 0.02),
++ max(abs(v(xcore.sum_p) - v(xcore.vcm)) - 0.1, abs(v(xcore.sum_n) - v(xcore.vcm)) - 0.1))
+rstart_amp start_amp_raw start_amp 40k
+cstart_amp start_amp 0 1p
+bstart_int start_int_raw 0 v = abs((v(vint_p) + v(vint_n)) / 2 - v(xcore.vcm)) - 0.02
+rstart_int start_int_raw start_int 40k
+cstart_int start_int 0 1p
 * summing nodes judged over about one mclk, because every chopper edge moves them for a few nanoseconds
 * inside the blank, which the void check is not about
 bsum_dev sum_dev_raw 0 v = max(abs(v(xcore.sum_p) - v(xcore.vcm)), abs(v(xcore.sum_n) - v(xcore.vcm)))
@@ -64,21 +67,25 @@ csum_dev sum_dev 0 1p
 bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd))
 
 .control
-save cm_spk spk demod vint va start_err sum_dev power cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
+save cm_spk spk demod vint va start_amp start_int sum_dev power xcore.bint_preset cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
 tran 10n $&t_stop uic
 
 * start-up: the last moment after the supply ramp at which a common mode was off, judged until the
-* integrator's first release has settled (frame 4 of the logic, before its next reset at count 6);
-* a common mode still off there prints the whole window, past the limit
+* integrator's first ramp has ended (frame 4 of the logic, before its decision at count 5); a common mode
+* still off there prints the whole window, past the limit. The integrator's common mode is judged until
+* calibration first presets its plates and again at that point, because the preset moves it by up to
+* 0.1 V and each release of the preset steps vint by the threshold.
 meas tran t_judge when v(xcore.bchop) = 0.9 cross = 4
 let judge_to = t_judge + 4 * tm
-let late = (v(start_err) gt 0) * (time ge ramp_end) * (time le judge_to)
-let startup_us = (vecmax(late * time) - ramp_end) * 1e6
+meas tran t_preset when v(xcore.bint_preset) = 0.9 rise = 1 td = $&ramp_end
+let late = ((v(start_amp) gt 0) + (v(start_int) gt 0) * (time le t_preset)) * (time ge ramp_end) * (time le judge_to)
+let startup_us = (vecmax((late gt 0) * time) - ramp_end) * 1e6
 if startup_us < 0
   let startup_us = 0
 end
-meas tran start_err_end find v(start_err) at = $&judge_to
-if start_err_end > 0
+meas tran amp_err_end find v(start_amp) at = $&judge_to
+meas tran int_err_end find v(start_int) at = $&judge_to
+if amp_err_end > 0 or int_err_end > 0
   let startup_us = (judge_to - ramp_end) * 1e6
 end
 
@@ -129,7 +136,7 @@ let bank_code = (8 * bank3 + 4 * bank2 + 2 * bank1 + bank0) / vdd_level
 print bank_code
 print va_dc_mv
 print startup_us cal_time_us tau_error_pct step_gain_error_db power_mw
-wrdata whole_waves.dat v(vint) v(va) v(spk) v(cm_spk) v(start_err) v(sum_dev)
+wrdata whole_waves.dat v(vint) v(va) v(spk) v(cm_spk) v(start_amp) v(start_int) v(sum_dev)
 .endc
 
 .end

@@ -388,3 +388,20 @@ bands now come from one linear sweep whose points lie exactly on the odd harmoni
 each device's density at the centre taken for its band of 40 kHz. At tt the estimate is 2.60 uVrms
 with the extracted array, where the band sweeps gave 2.64 uVrms on the schematic, and the testbench
 takes 3.5 minutes.
+
+Start-up window of the whole testbench
+--------------------------------------
+
+The start-up figure was the last moment before reset release at which a common mode was off, so it
+could never exceed the 5 us between the end of the supply ramp and reset release, and a dead
+integrator bias still passed. The window now runs until the integrator's first ramp has ended (four
+frames after reset), and a common mode still off there prints the whole window, 10.3 us. The first
+run with it failed at tt (8.99 us), because the CCCA's output common mode left vcm by 92 mV when the
+old V_A short opened, a fault that the reset rework then removed. After the calibration rework
+it failed again at 8.15 us (tt) and 8.97 us (ss_cold), from two events that are not start-up: the
+preset of the integrator's plates moves vint's common mode by up to 0.1 V before the first ramp, and
+the first frame with a live mid-scale code flips every DAC bit, which moved V_A's common mode past
+20 mV for 10 ns through the 20 ns low-pass. The integrator's common mode is now judged until the first
+preset and again at the window's end, and every term goes through a low-pass of two MCLK periods, as
+in the start-up testbench. With the integrator's bias pin wired to a misspelled net the figure is
+10.34 us at tt (planted in tests/faults/integrator_bias_open.patch).
