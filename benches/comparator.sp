@@ -101,11 +101,11 @@ foreach length $ends
   meas tran decision find v(cmp_out) at = $&after
   if $k = 1
     set vint_low = "$&vint_clk"
-    let passed_low = decision > 0.9
+    let passed_low = decision gt 0.9
     set passed_low = "$&passed_low"
   else
     set vint_high = "$&vint_clk"
-    let passed_high = decision > 0.9
+    let passed_high = decision gt 0.9
     set passed_high = "$&passed_high"
   end
   set k = 2

@@ -183,7 +183,7 @@ ss_hot the bank could not reach below code 0, whose time constant was already 3.
 The integrator's plates are now preset to the threshold taps before each ramp, so that the ramp ends
 at a zero crossing of vint_p - vint_n and the comparator's single input pair sees one small
 difference from two equal sources (cal_comparator page). The threshold is 0.6 V instead of 0.3 V. The
-trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.39 % of the
+trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.38 % of the
 threshold at mean plus 3 sigma over 30 seeds at each corner (benches/comparator.sp, schematic).
 
 Preset released into the ramp

@@ -48,12 +48,14 @@ The figures come from schematic simulation of benches/comparator.sp, which insta
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | th_p - th_n | 599.3 mV | 569.0 mV | 630.2 mV | 569.8 mV |
-| trip point, no mismatch | +0.00 mV | -0.01 mV | +0.01 mV | +0.00 mV |
-| trip point, 30 seeds, mean | +0.09 mV | +0.08 mV | +0.09 mV | +0.17 mV |
-| trip point, 30 seeds, sigma | 0.63 mV | 0.63 mV | 0.64 mV | 0.69 mV |
-| trip point as a share of the threshold, mean + 3 sigma | 0.33 % | 0.35 % | 0.32 % | 0.39 % |
+| trip point, no mismatch | +0.00 mV | -0.01 mV | +0.01 mV | -0.01 mV |
+| trip point, 30 seeds, mean | +0.09 mV | +0.09 mV | +0.09 mV | +0.16 mV |
+| trip point, 30 seeds, sigma | 0.64 mV | 0.63 mV | 0.65 mV | 0.67 mV |
+| trip point as a share of the threshold, mean + 3 sigma | 0.33 % | 0.35 % | 0.32 % | 0.38 % |
+| threshold over loaded ramp, no mismatch | 0.62095 | 0.62076 | 0.62110 | 0.62123 |
+| the same, 30 seeds, sigma | 0.00103 | 0.00101 | 0.00105 | 0.00103 |
 
-At tt the ramp taps are 965.2 mV apart under load, and the threshold over the loaded ramp is 0.62095, 0.08 % under 0.6215. The run takes 20 to 30 s of CPU per seed and corner.
+At tt the ramp taps are 965.2 mV apart under load. The ratio lies within 0.11 % of 0.6215 at the four corners, and the mismatch of the two strings spreads it by 0.17 % (1 sigma). The run takes 25 to 40 s of CPU per seed and corner.
 
 ## Limitations
 

@@ -36,11 +36,12 @@ The bank must reach 2.00 us at the extremes of R x C and keep a step of room at 
 |---|---|
 | bank quantization, rounded, half of the step at code 1 with R and C high | 3.2 |
 | decision, systematic and 3 sigma (cal_comparator page) | 0.4 |
-| divider ratio, tap resistance term and the shared switches | 0.1 |
+| divider ratio, systematic, with the tap resistance term and the shared switches | 0.1 |
+| divider ratio, 3 sigma of the strings' mismatch | 0.5 |
 | calibration path against R_in, preset and settling | 0.3 |
-| linear sum (limit 6) | 4.0 |
+| linear sum (limit 6) | 4.5 |
 
-The switch resistance and the parasitics of the bank are inside the measured steps, and the divider term is the largest distance of the ratio from 0.6215 at the four corners.
+The switch resistance and the parasitics of the bank are inside the measured steps. The divider terms are the largest distance of the ratio from 0.6215 at the four corners and three times its spread over 30 seeds (cal_comparator page).
 
 ## Ports
 
