@@ -264,3 +264,10 @@ Testbench
   moved by less than 0.3 degrees with them.
 - The noise bench first added its 4kT gds injectors on nodes named after the core's ports instead
   of the testbench's nets, which left avss floating and the operating point failed.
+- In the comparator bench, let passed = decision > 0.9 wrote the decision into a file named 0.9,
+  because > after let redirects the output in ngspice's control language, and a trip point outside
+  the bracket would have been bisected as if it lay inside. The bench compares with gt, and a trip
+  point outside the bracket is now reported at the bracket's end, past the limit.
+- A node named ramp in the comparator bench shadowed the control variable of the same name after
+  each transient. Loop state that must outlive a run is kept in set variables, not in vectors, because
+  every run starts a plot of its own.
