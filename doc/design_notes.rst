@@ -238,7 +238,7 @@ ss_hot the bank could not reach below code 0, whose time constant was already 3.
 The integrator's plates are now preset to the threshold taps before each ramp, so that the ramp ends
 at a zero crossing of vint_p - vint_n and the comparator's single input pair sees one small
 difference from two equal sources (cal_comparator page). The threshold is 0.6 V instead of 0.3 V. The
-trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.39 % of the
+trip point stays within 0.02 mV of zero at the four corners without mismatch, and within 0.38 % of the
 threshold at mean plus 3 sigma over 30 seeds at each corner (benches/comparator.sp, schematic).
 
 Preset released into the ramp
@@ -276,8 +276,8 @@ ss_cold with the previous cells the common mode moved 12.2 mV with the bench's 1
 mV with 5 ns. With the present cells it moved 70.8 mV with 10 ns and 35.4 mV with 5 ns, and with 5
 ns the ring started before the loop closed, while the PWM idles at 50 %. The excitation therefore
 comes from the way the time step resolves the PWM's edges in the testbench loop, and the high-Q
-common mode of the filter keeps it. The testbench loop is not changed here, so the void check of the
-whole bench stays at the mercy of the time step until its PWM edges are resolved.
+common mode of the filter keeps it. Since the testbench's PWM damps the filter's common mode (below),
+the whole bench at ss_cold moves it by 8.6 mV with the 10 ns step.
 
 Start-up with an input offset
 -----------------------------
@@ -405,3 +405,11 @@ the first frame with a live mid-scale code flips every DAC bit, which moved V_A'
 preset and again at the window's end, and every term goes through a low-pass of two MCLK periods, as
 in the start-up testbench. With the integrator's bias pin wired to a misspelled net the figure is
 10.34 us at tt (planted in tests/faults/integrator_bias_open.patch).
+
+- In the comparator bench, let passed = decision > 0.9 wrote the decision into a file named 0.9,
+  because > after let redirects the output in ngspice's control language, and a trip point outside
+  the bracket would have been bisected as if it lay inside. The bench compares with gt, and a trip
+  point outside the bracket is now reported at the bracket's end, past the limit.
+- A node named ramp in the comparator bench shadowed the control variable of the same name after
+  each transient. Loop state that must outlive a run is kept in set variables, not in vectors, because
+  every run starts a plot of its own.
