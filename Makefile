@@ -57,7 +57,8 @@ startup-offset: all
 CROSSED := ss_cold_low,ff_hot_high,sf_cold_high,fs_hot_low
 
 crossed: all
-	signoff sim signoff/crossed/inucap_crossed.toml gain stability startup cal --corner $(CROSSED) -j 2 --out $(BUILD)/signoff/crossed
+	signoff sim signoff/crossed/cdac_array_crossed.toml array --corner $(CROSSED) -j 2 --out $(BUILD)/signoff/crossed_array
+	signoff sim signoff/crossed/inucap_crossed.toml gain stability startup cal comparator integrator_tau --samples 0 --corner $(CROSSED) -j 2 --out $(BUILD)/signoff/crossed
 
 # decks of the integrator and the comparator at the four corners, on two cores
 CORNERS := tt,ss_hot,ff_cold,ss_cold

@@ -108,9 +108,11 @@ bvint vint 0 v = v(vint_p) - v(vint_n)
 
 .control
 save vint
-let t_stop = 24.1 * tf
+* the mean slope over four chopper periods, whole ones so that the ripple cancels; a record of
+* eight periods moved the residual by 0.01 uV (tt, mismatch sample 1)
+let t_stop = 16.1 * tf
 let from = 8 * tf + tm / 2
-let to = 24 * tf + tm / 2
+let to = 16 * tf + tm / 2
 tran 10n $&t_stop
 meas tran start_127 find v(vint) at = $&from
 meas tran stop_127 find v(vint) at = $&to

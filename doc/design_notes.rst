@@ -73,15 +73,15 @@ does not follow the signal, and they are one set of four switches.
 Edge alignment of the DAC and the feedback chopper
 --------------------------------------------------
 
-In the first cut of cdac_array the feedback chopper's bottom plates crossed mid-swing 2.3 ns after
-the chop edge at tt, while bit 0 of the DAC crossed after 0.4 ns, a skew of 1.9 ns against the
-1 ns that the blanking budget allows. The feedback transmission gates were doubled (W 40 um nmos,
-80 um pmos) with stronger pvdd buffers, the bottom-plate drivers of the DAC were scaled to a 0.5 ns
-time constant on bit 7, and each bit was given two inverters of L = 0.5 um ahead of its pre-driver.
-The feedback plates now cross at 1.69, 1.77, 1.37 and 2.15 ns (tt, ss_cold, ff_cold, ss_hot), bit 7
-at 1.68, 2.21, 1.33 and 2.09 ns, and bit 0 at 0.63, 0.82, 0.51 and 0.81 ns. Bit 7 and the feedback
-plates carry 256 of the 383 driven units per side, so they are aligned within 0.44 ns. Bit 0
-(one unit) still leads by up to 1.34 ns at ss_hot, which moves the summing node by under 5 mV.
+In the first cut of cdac_array the feedback chopper's bottom plates crossed mid-swing well after
+bit 0 of the DAC at tt, a skew of more than the 1 ns that the blanking budget allows. The feedback
+transmission gates were doubled (W 40 um nmos, 80 um pmos) with stronger pvdd buffers, the
+bottom-plate drivers of the DAC were scaled to a 0.5 ns time constant on bit 7, and each bit was given
+two inverters of L = 0.5 um ahead of its pre-driver, so that bit 7 and the feedback plates, which
+carry 256 of the 383 driven units per side, switch together. The edge times were read with a
+development deck that is not kept in the project, so they are not given here; the gain, offset and
+whole testbenches run these edges on the extracted array.
+
 
 Two thresholds on the logic's clock
 -----------------------------------
@@ -413,3 +413,42 @@ in the start-up testbench. With the integrator's bias pin wired to a misspelled 
 - A node named ramp in the comparator bench shadowed the control variable of the same name after
   each transient. Loop state that must outlive a run is kept in set variables, not in vectors, because
   every run starts a plot of its own.
+
+Operating point of the noise testbench
+--------------------------------------
+
+The first CI run with every bench on the extracted array gave 6.2e13 uVrms of noise at ss_cold, with
+the integrator's start-up devices (MSUP and MSUN) on top of the list. The bench held the speaker at
+3.3 V and fed vint back into it through a 1000 s low-pass, meant to hold the integrator at DC, but the
+speaker reaches the summing nodes only through C_FB, so nothing held the integrator. At ss_cold
+Newton's method and gmin and source stepping all failed in the .noise run, and its fallback, a
+transient operating point, left the integrator with its start-up pull-downs on and almost no gain
+from V_A to vint, so every source referred to the input came out enormous. A coil of 1 GH across
+each integrating capacitor now stands in for the class-D loop at DC (with 30 to 40 pF it rings near
+0.9 Hz, and changes the response at 20 Hz by 0.2 % or less); the operating point is solved first,
+checked (vint within 0.1 V of vcm, V_A within 50 mV), and handed to the .noise run as a nodeset of
+every node, whose own operating point is checked again. ss_cold then gave 2.36 uVrms
+(`signoff sim signoff/inucap.toml noise --corner ss_cold`, extracted array).
+
+Planted faults after the array was drawn
+----------------------------------------
+
+Once every bench of inucap.toml ran on the extracted array, the fault that builds C_F from 36 units
+still patched only the schematic, so the gain bench never saw it. The patch now changes the drawn
+array too (the two pairs of dummies that end each side's placement become C_F units), so the views
+still match, and the gain bench reads 16.89 dB at tt with it.
+
+The fault that opens the integrator's input for two MCLK periods lowers the chopped gain by
+0.14 dB. It failed the gain row only while the bench read the gain 0.12 dB low, before the drop
+across the chopper switch was taken into the figure; with the bench corrected it leaves the gain
+inside the row's window of 17.73 to 18.13 dB (17.80 dB at tt against 17.93 dB without it, one
+gain run of each), so no row of the specification can catch it. It stays
+in the list of faults and is listed in signoff/pending as a miss.
+
+Run time of the offset testbench
+--------------------------------
+
+The offset row runs 30 seeds of two transients each on the extracted array, about 5.5 minutes of one
+core per seed, which made it the largest part of CI. The slope is now read over four chopper
+periods instead of eight; at tt with mismatch sample 1 the residual moved from -8.950 uV to
+-8.960 uV (one run that measured both records).

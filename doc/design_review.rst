@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of the plan against the
-specification followed. Each entry below is a failing case that held for the plan, with the fix
+specification followed (S1, S2). A review of the first circuit that closed its loop, of its
+netlists, testbenches and waveforms, gave R11 to R16. Each entry below is a failing case that held for the plan, with the fix
 that the design carries and the bench or test that covers it.
 
 .. list-table::
@@ -112,13 +113,25 @@ that the design carries and the bench or test that covers it.
        (610 Ohm at 0.9 V, ss_cold). The output chopper and the blanking sit at the integrator's
        virtual grounds, where the switch resistance does not follow the signal.
      - the gain and whole benches at every corner
+   * - R11
+     - The start-up figure was the last moment before reset release at which a common mode was off,
+       so it could never exceed the 5 us between the supply ramp and the release, and a dead
+       integrator bias still passed. Its window also closed before the summing nodes, V_A and the
+       integrator were released.
+     - serious
+     - The window runs until four frames and four MCLK after reset, past every release and the
+       integrator's first ramp, each term through a low-pass of two MCLK periods, and a common mode
+       still off at the window's end prints the whole window, past the limit.
+     - whole.startup_us at every corner; the planted open integrator bias
+       (tests/faults/integrator_bias_open.patch), which fails the row
    * - R12
      - The gain row multiplied V_A by exact 64-MCLK windows of the bench, so a blank of two MCLK
        periods in the circuit (-0.14 dB) still printed 17.89 dB.
      - serious
      - The gain bench averages the voltage across each R_in, the current that the integrator
        receives through its own chopper and blank, with a sign that flips inside the blank.
-     - gain.chopped_db at every corner; the planted blank of two MCLK periods, which fails the row
+     - gain.chopped_db at every corner. The planted blank of two MCLK periods moves it by -0.14 dB,
+       which stays inside the row's window, so that fault is a listed miss in signoff/pending
    * - R13
      - V_A held about -0.21 V of DC in the whole bench and +0.14 V in the gain bench, against 0.1 Vpp
        in the swing budget, and the integrator saw it as a 384 kHz square.
@@ -146,3 +159,10 @@ that the design carries and the bench or test that covers it.
      - The loop across C_F keeps the amplifier closed during reset, and a slow common-mode OTA holds
        the output common mode within a few millivolts of vcm under mismatch.
      - startup.startup_us, 30 seeds at tt; make startup-offset
+   * - R16
+     - The power row added 20 uA x avdd for the bias pins on top of the supply current that already
+       carried them, and the logic, which runs in d_cosim, draws no supply.
+     - minor
+     - Each supply and bias pin is counted once. The logic's power waits for its synthesized
+       netlist, and the row's reason says so.
+     - whole.power_mw at tt; logic-power in signoff/pending

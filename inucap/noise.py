@@ -20,6 +20,7 @@ AUDIO_HZ = (20.0, 20e3)
 HARMONICS = range(1, 32, 2)
 FEEDBACK_TO_DAC = 128 / 255
 BOLTZMANN = 1.380649e-23
+HOLD_HENRY = 1e9
 
 HV_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 CHOPPED_PREFIX = "xcore.xccca."
@@ -112,14 +113,16 @@ def bench_circuit(phase):
                "ramp_en": 0, "int_reset": 0, "int_preset": 0, "bank3": 0, "bank2": 1, "bank1": 1, "bank0": 0, "cmp_clk": 0}
     for node, level in static.items():
         lines.append(f"r{node} {'high' if level else '0'} {node} 100")
-    # the speaker holds the integrator's operating point through a loop far below the audio band
+    # the speaker reaches the summing nodes through C_FB alone, so it can't hold the integrator at DC;
+    # a 1 GH coil across each integrating capacitor does, in the place of the class-D loop: with the
+    # integrator's 30 to 40 pF it rings near 0.9 Hz and moves the response at 20 Hz by 0.2 % or less
     lines += [
         "vin vin 0 dc 0 ac 1",
-        "evint vint_d 0 vint_p vint_n 1", "rlp vint_d vint_lp 1meg", "clp vint_lp 0 1m",
-        "boutp outp_src 0 v = 3.3 + 0.5 * v(vin) - 0.5 * v(vint_lp)",
-        "boutn outn_src 0 v = 3.3 - 0.5 * v(vin) + 0.5 * v(vint_lp)",
+        "boutp outp_src 0 v = 3.3 + 0.5 * v(vin)",
+        "boutn outn_src 0 v = 3.3 - 0.5 * v(vin)",
         "rspkp outp_src outp 1", "rspkn outn_src outn 1",
         "xcore " + " ".join(CORE_NODES) + " inucap_core",
+        f"lholdp vint_p xcore.xint.vg_p {HOLD_HENRY:g}", f"lholdn vint_n xcore.xint.vg_n {HOLD_HENRY:g}",
         "cvintp vint_p 0 1p", "cvintn vint_n 0 1p", "ccmp cmp_out 0 5f",
         # the amplifier also rests with V_A and the summing nodes near 0 V, so the operating point is steered off it
         "rsump xcore.sum_p xcore.vcm 1g", "rsumn xcore.sum_n xcore.vcm 1g",
@@ -225,6 +228,24 @@ def combine(audio, bands, chopped):
     return powers
 
 
+def node_voltages(raw):
+    """Node name -> volts, from an ASCII raw file of one operating point."""
+    if "\nValues:" not in raw or "\nVariables:" not in raw:
+        raise NoiseError("the operating point's raw file has no variables or values")
+    head, values = raw.split("\nValues:", 1)
+    names = [line.split()[1] for line in head.split("\nVariables:", 1)[1].strip().split("\n")]
+    numbers = values.split()[1:]
+    if len(numbers) != len(names):
+        raise NoiseError(f"the operating point's raw file lists {len(names)} variables and {len(numbers)} values")
+    found = {}
+    for name, number in zip(names, numbers):
+        if name.startswith("v(") and name.endswith(")"):
+            found[name[2:-1]] = float(number)
+    if not found:
+        raise NoiseError("the operating point's raw file has no node voltage")
+    return found
+
+
 def deck(phase, header, netlists, body, control):
     includes = "\n".join(f'.include "{path}"' for path in netlists)
     return f"* noise, chopper phase {phase}\n{header}\n{includes}\n{body}\n.control\n{control}\n.endc\n.end\n"
@@ -240,18 +261,43 @@ def run(deck_text, path):
     return log
 
 
+OP_NODES = ("vint_p", "vint_n", "xcore.vcm", "xcore.va_p", "xcore.va_n")
+
+
+def check_operating_point(values, phase):
+    """The static phase must rest where the class-D loop holds the stage, or its gains mean nothing."""
+    try:
+        vint_p, vint_n, vcm, va_p, va_n = (values[f"v({node})"] for node in OP_NODES)
+    except KeyError as missing:
+        raise NoiseError(f"chopper phase {phase}: the operating point has no {missing}") from None
+    if max(abs(vint_p - vcm), abs(vint_n - vcm)) > 0.1:
+        raise NoiseError(f"chopper phase {phase}: the integrator rests at {vint_p:.3f} V and {vint_n:.3f} V, "
+                         f"more than 0.1 V from the {vcm:.3f} V tap")
+    if abs(va_p - va_n) > 0.05:
+        raise NoiseError(f"chopper phase {phase}: V_A rests at {1e3 * (va_p - va_n):.1f} mV, beyond 50 mV")
+
+
 def phase_noise(phase, folder, header, netlists, hv):
     body = bench_circuit(phase)
 
     prints = "\n".join(f"print @{device.spice_name}[gds]" for device in hv)
-    log = run(deck(phase, header, netlists, body, f"op\n{prints}"), folder / f"op{phase}.sp")
-    conductances = {name[1:].split("[")[0]: value for name, value in read_values(log).items() if name.startswith("@")}
+    prints += "".join(f"\nprint v({node})" for node in OP_NODES)
+    log = run(deck(phase, header, netlists, body, f"op\n{prints}\nset filetype=ascii\nwrite op{phase}.raw"),
+              folder / f"op{phase}.sp")
+    values = read_values(log)
+    check_operating_point(values, phase)
+    nodesets = node_voltages((folder / f"op{phase}.raw").read_text())
+    conductances = {name[1:].split("[")[0]: value for name, value in values.items() if name.startswith("@")}
     missing = [device.path for device in hv if device.spice_name not in conductances]
     if missing:
         raise NoiseError(f"no gds for {', '.join(missing[:5])}")
 
     harmonics = [n * CHOP_HZ for n in HARMONICS]
+    # where Newton's method alone fails, .noise falls back on a transient operating point of its own,
+    # which at ss_cold has left the integrator unbiased; the checked point steers it, and is checked again
     control = [
+        "op",
+        *(f"print v({node})" for node in OP_NODES),
         "set sqrnoise",
         f"noise v(vint_p, vint_n) vin dec 20 {AUDIO_HZ[0]:g} {AUDIO_HZ[1]:g} 1",
         "setplot noise2",
@@ -262,7 +308,10 @@ def phase_noise(phase, folder, header, netlists, hv):
         "set wr_singlescale",
         f"wrdata harmonics{phase}.txt all",
     ]
-    run(deck(phase, header, netlists, body + "\n" + injectors(hv, conductances), "\n".join(control)), folder / f"noise{phase}.sp")
+    steered = body + "\n" + injectors(hv, conductances) + "\n" + "\n".join(
+        f".nodeset v({node})={volts:.9g}" for node, volts in nodesets.items())
+    log = run(deck(phase, header, netlists, steered, "\n".join(control)), folder / f"noise{phase}.sp")
+    check_operating_point(read_values(log), phase)
 
     for name in (f"audio{phase}.txt", f"harmonics{phase}.txt"):
         if not (folder / name).exists():

@@ -147,3 +147,35 @@ def test_harmonic_bands_with_a_missing_row_fail():
     text = harmonic_table([[384e3, 384e3, 1.0, 3.0, 3.0, 1.0, 4.0]])
     with pytest.raises(noise.NoiseError):
         noise.harmonic_bands(text, [384e3, 1152e3])
+
+
+RAW = textwrap.dedent("""\
+    Title: * t
+    Plotname: Operating Point
+    Flags: real
+    No. Variables: 3
+    No. Points: 1
+    Variables:
+    \t0\tv(in)\tvoltage
+    \t1\ti(v1)\tcurrent
+    \t2\tv(x1.m)\tvoltage
+    Values:
+     0\t1.000000000000000e+00
+    \t-5.000000000000000e-04
+    \t5.000000000000000e-01
+    """)
+
+
+def test_node_voltages_read_nodes_and_leave_currents():
+    assert noise.node_voltages(RAW) == {"in": 1.0, "x1.m": 0.5}
+
+
+def test_node_voltages_with_a_value_missing_fail():
+    with pytest.raises(noise.NoiseError, match="3 variables and 2 values"):
+        noise.node_voltages(RAW.rsplit("\n", 2)[0] + "\n")
+
+
+def test_operating_point_off_the_tap_fails():
+    values = {"v(vint_p)": 0.70, "v(vint_n)": 0.90, "v(xcore.vcm)": 0.855, "v(xcore.va_p)": 0.86, "v(xcore.va_n)": 0.86}
+    with pytest.raises(noise.NoiseError, match="integrator rests"):
+        noise.check_operating_point(values, 0)

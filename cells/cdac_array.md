@@ -31,21 +31,12 @@ from va_n and that of the N summing node from va_p.
 
 ## Edges
 
-Time from a chop or DAC input edge (0.1 ns ramp) until the plate crosses mid-swing, with ideal
-virtual grounds on the summing nodes and the speaker at 3.3 V and 0.3 V. Schematic simulation at each
-corner, development deck.
-
-| plate | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| feedback units, rising | 1.69 ns | 2.15 ns | 1.37 ns | 1.77 ns |
-| bit 7, rising | 1.68 ns | 2.09 ns | 1.33 ns | 2.21 ns |
-| bit 0, rising | 0.63 ns | 0.81 ns | 0.51 ns | 0.82 ns |
-
-Bit 0 to bit 6 lead bit 7 by up to 1.3 ns. At a mid-scale code, where every bit flips, the summing
-nodes move by up to 0.45 V for a few nanoseconds after a chopper edge in the whole-circuit bench, and
-the CCCA recovers inside the 20 ns blank. These edges were taken with the estimated wiring. The
-extracted plates (Sign-off) are heavier, most of all bits 3 to 7 and the feedback units, and the
-edges have not yet been simulated on the extracted array.
+The bottom-plate drivers of bit 7 are scaled to a 0.5 ns time constant, each bit has two inverters of
+L = 0.5 um ahead of its pre-driver, and the feedback chopper has doubled transmission gates with
+strong pvdd buffers, so that bit 7 and the feedback plates, which carry 256 of the 383 driven units
+per side, switch together; the smaller bits lead them. The edge times were read with a development
+deck that is not kept in the project, so they are not given here. The gain, offset, whole and tone
+testbenches run the edges of the extracted array through the circuit's own blank.
 
 ## Layout
 
