@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep clean
+.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches clean
 
 all: netlists rtl codes layout
 
@@ -16,16 +16,19 @@ $(BUILD)/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-rtl: $(BUILD)/rtl/inucap_cosim.vvp
+CODE_SETS := whole tone
 
-$(BUILD)/rtl/inucap_cosim.vvp: rtl/inucap_logic.sv benches/inucap_cosim.sv
+rtl: $(CODE_SETS:%=$(BUILD)/rtl/inucap_cosim_%.vvp)
+
+# one d_cosim image per code table, which is compiled into it
+$(BUILD)/rtl/inucap_cosim_%.vvp: rtl/inucap_logic.sv benches/inucap_cosim.sv $(BUILD)/codes/%.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -DCODES='"$(BUILD)/codes/$*.svh"' -o $@ rtl/inucap_logic.sv benches/inucap_cosim.sv
 
-codes: $(BUILD)/codes/whole.hex
+codes: $(foreach set,$(CODE_SETS),$(BUILD)/codes/$(set).hex $(BUILD)/codes/$(set).svh $(BUILD)/codes/$(set).spice)
 
-$(BUILD)/codes/whole.hex: benches/codes.py inucap/dsm.py
-	PYTHONPATH=. $(PYTHON) benches/codes.py $(@D)
+$(foreach set,$(CODE_SETS),$(BUILD)/codes/$(set).hex $(BUILD)/codes/$(set).svh $(BUILD)/codes/$(set).spice) &: benches/codes.py inucap/dsm.py
+	PYTHONPATH=. $(PYTHON) benches/codes.py $(BUILD)/codes
 
 layout: $(BUILD)/layout/cdac_array.gds
 
@@ -76,6 +79,12 @@ cal-seeds: all
 # the calibration between the corners, at each corner's process and passives
 cal-sweep: all
 	$(SIM) cal --corner $(CORNERS) --samples 0 --at vdd=1.71,1.8,1.89 --at temp=-20,27,85
+
+# on-resistance of a 1.8 V transmission gate and of the 5 V switch near mid-supply, at ss_cold
+switches:
+	mkdir -p $(BUILD)/bench
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice ss\n' "$$PDK_ROOT" > $(BUILD)/bench/ss_header.spice
+	cd benches && ngspice -b switch.sp | grep -E '^r_|rror'
 
 clean:
 	rm -rf $(BUILD)

@@ -55,7 +55,7 @@ adac [d_och_a d_och_b d_cal_en d_ramp_en d_int_reset d_int_preset d_bank3 d_bank
 + [l_och_a l_och_b l_cal_en l_ramp_en l_int_reset l_int_preset l_bank3 l_bank2 l_bank1 l_bank0 l_cmp_clk cal_done] to_analog
 .model to_analog dac_bridge out_low = 0 out_high = {vdd} t_rise = {edge} t_fall = {edge}
 * the logic answers 12 ns after its clock edge, longer than the largest time step, because Icarus cannot go back
-.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
+.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim_whole.vvp"]
 
 * each logic output reaches its buffer through the wire of a placed flip-flop
 .subckt wire in out

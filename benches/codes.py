@@ -50,6 +50,11 @@ def tone_codes():
 def write(name, codes, parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     dsm.write_readmemh(codes, folder / f"{name}.hex")
+    # the same codes as SystemVerilog, compiled into the logic's d_cosim image, so that no file path has
+    # to pass through ngspice, which lower-cases the arguments of a .model line
+    table = [f"// codes of the {name} testbench, written by benches/codes.py"]
+    table += [f"codes[{index}] = 8'h{int(code):02x};" for index, code in enumerate(codes)]
+    (folder / f"{name}.svh").write_text("\n".join(table) + "\n")
     lines = [f"* parameters of the {name} testbench, written by benches/codes.py"]
     lines += [f".param {key} = {value:.12g}" for key, value in parameters.items()]
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")

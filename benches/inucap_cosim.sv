@@ -25,15 +25,14 @@ module inucap_cosim (
     logic       mclk = 1'b0;
     always #(MCLK_HALF) mclk = ~mclk;
 
+    // the build compiles one image per code table, with CODES naming the table that benches/codes.py wrote
     logic [7:0] codes [0:4095];
     logic [7:0] code;
     int         index;
-    string      path;
 
     initial begin
-        if (!$value$plusargs("codes%s", path)) $fatal(1, "no code file: give +codes<path>");
-        $readmemh(path, codes);
-        if ($isunknown(codes[0])) $fatal(1, "code file %s is empty or unreadable", path);
+        `include `CODES
+        if ($isunknown(codes[0])) $fatal(1, "the code table %s is empty", `CODES);
         index = 0;
         code = codes[0];
     end

@@ -27,7 +27,7 @@
 .options interp
 * the logic answers 12 ns after its clock edge, longer than the largest time step of 10 ns, because Icarus
 * cannot go back to a time that ngspice later rejects
-.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/tone.hex"]
+.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim_tone.vvp"]
 
 * class-D loop of the testbench, enabled when calibration is done
 * the loop closes over 2 us, because a sudden enable shifts the two half-bridges unequally, and the

@@ -33,7 +33,7 @@
 .include closed_loop.spice
 * the logic answers 12 ns after its clock edge, longer than the largest time step of 10 ns, because Icarus
 * cannot go back to a time that ngspice later rejects
-.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim.vvp" "+codes$ROOT/build/codes/whole.hex"]
+.model logic d_cosim delay = 12n simulation = "ivlng" sim_args = ["$ROOT/build/rtl/inucap_cosim_whole.vvp"]
 
 * class-D loop of the testbench, idle until the time constant has been measured
 * the loop closes over 2 us, because a sudden enable shifts the two half-bridges unequally, and the

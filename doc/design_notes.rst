@@ -60,13 +60,14 @@ at 19.948 kHz and 0.76 V of vint, and a DC step settles to 0.1 % in 16 to 18 fra
 Switches near mid-supply
 ------------------------
 
-At ss_cold (1.71 V, -20 C) a transmission gate of nfet_01v8 4/0.15 and pfet_01v8 8/0.15 measured
-32 kOhm at 0.9 V and 18 kOhm at 1.0 V, because neither device has enough gate drive there once the
+At ss_cold (1.71 V, -20 C) a transmission gate of nfet_01v8 4/0.15 and pfet_01v8 8/0.15 measures
+30 kOhm at 0.9 V and 20 kOhm at 1.0 V, because neither device has enough gate drive there once the
 body effect is counted. The output chopper would have been kilohms in series with R_in and would
 have changed with the signal. Every switch whose channel sits near mid-supply (output chopper,
 blanking, calibration input, bank, integrator reset, summing-node and V_A resets) is now an
 nfet_g5v0d10v5 whose gate swings to PVDD through hv_level_shifter. Such a switch (W 4 um, L 0.5 um)
-measured 610 Ohm at 0.9 V and 480 to 950 Ohm from 0.2 to 1.55 V at ss_cold. The output chopper and
+measures 604 Ohm at 0.9 V and 476 to 941 Ohm from 0.2 to 1.55 V at ss_cold (benches/switch.sp, run
+by `make switches`, DC sweep of the two devices alone). The output chopper and
 the blanking were moved from V_A to the integrator's virtual grounds, where the switch resistance
 does not follow the signal, and they are one set of four switches.
 
@@ -441,7 +442,7 @@ still match, and the gain bench reads 16.89 dB at tt with it.
 The fault that opens the integrator's input for two MCLK periods lowers the chopped gain by
 0.14 dB. It failed the gain row only while the bench read the gain 0.12 dB low, before the drop
 across the chopper switch was taken into the figure; with the bench corrected it leaves the gain
-inside the row's window of 17.73 to 18.13 dB (17.80 dB at tt against 17.93 dB without it, one
+inside the row's window of 17.73 to 18.13 dB (17.77 dB at tt against 17.91 dB without it, one
 gain run of each), so no row of the specification can catch it. It stays
 in the list of faults and is listed in signoff/pending as a miss.
 
@@ -450,5 +451,5 @@ Run time of the offset testbench
 
 The offset row runs 30 seeds of two transients each on the extracted array, about 5.5 minutes of one
 core per seed, which made it the largest part of CI. The slope is now read over four chopper
-periods instead of eight; at tt with mismatch sample 1 the residual moved from -8.950 uV to
--8.960 uV (one run that measured both records).
+periods instead of eight; at tt with mismatch sample 1 the residual moved from 18.670 uV to
+18.663 uV (one run of the offset deck that read both records).

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of the plan against the
 specification followed (S1, S2). A review of the first circuit that closed its loop, of its
-netlists, testbenches and waveforms, gave R11 to R16. Each entry below is a failing case that held for the plan, with the fix
-that the design carries and the bench or test that covers it.
+netlists, testbenches and waveforms, gave R11 to R16. Each entry below is a failing case that held
+for the plan or that circuit, with the fix that the design carries and the bench or test that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +107,12 @@ that the design carries and the bench or test that covers it.
      - startup.startup_us at every corner and under mismatch; make startup-offset with 5 mV of either
        sign at tt and ss_cold; the release order in the logic testbench
    * - S2
-     - At ss_cold a 1.8 V transmission gate near mid-supply barely conducts (32 kOhm at 0.9 V in
-       simulation), so the output chopper's resistance would follow the signal.
+     - At ss_cold a 1.8 V transmission gate near mid-supply barely conducts (30 kOhm at 0.9 V in
+       benches/switch.sp), so the output chopper's resistance would follow the signal.
      - serious
      - Every switch whose channel sits near mid-supply is an nfet_g5v0d10v5 driven from PVDD
-       (610 Ohm at 0.9 V, ss_cold). The output chopper and the blanking sit at the integrator's
+       (604 Ohm at 0.9 V and 476 to 941 Ohm from 0.2 to 1.55 V at ss_cold,
+       make switches). The output chopper and the blanking sit at the integrator's
        virtual grounds, where the switch resistance does not follow the signal.
      - the gain and whole benches at every corner
    * - R11

@@ -57,22 +57,22 @@ Broken at cmfb_out and cmfb_in, the common-mode loop holds both paths. Its gain 
 
 ## Results
 
-Every figure comes from schematic simulation in ngspice of the netlists that `make` builds, with the estimated wire loads of the schematics and the sign-off corners of signoff/inucap.toml. The benches are in benches/ and run with `signoff sim signoff/inucap.toml BENCH`. Nothing is extracted yet.
+The figures below come from `signoff sim signoff/inucap.toml gain stability --samples 0` at the four sign-off corners (21 December 2026), with cdac_array extracted from its layout (capacitance only) and this cell, the integrator and the comparator as schematics with their estimated wire loads.
 
 | figure | limit or target | tt | ss_hot | ff_cold | ss_cold | bench |
 |---|---|---|---|---|---|---|
-| chopped gain, current through R_in | 17.73 to 18.13 dB | 17.784 | 17.790 | 17.772 | 17.820 | gain |
-| unchopped V_A, code 135 | +-50 mV | 0.098 | 0.143 | 0.037 | 0.031 | gain |
-| differential loop phase margin | 55 deg | 69.8 | 74.0 | 66.3 | 73.7 | stability |
-| common-mode loop phase margin | 55 deg | 70.1 | 71.7 | 67.3 | 72.5 | stability |
-| common-mode loop gain at 1 kHz | | 68.7 dB | 63.8 dB | 69.9 dB | 64.3 dB | stability |
-| common-mode loop crossover | | 16.9 MHz | 14.2 MHz | 20.1 MHz | 16.7 MHz | stability |
-| differential loop crossover | | 36.2 MHz | 29.0 MHz | 43.6 MHz | 37.3 MHz | stability |
-| OTA gain at 1 kHz | 76 dB at ss_hot | 88.3 | 90.5 | 89.3 | 89.7 | stability |
-| OTA unity-gain frequency | | 238 MHz | 196 MHz | 285 MHz | 243 MHz | stability |
-| start-up after a 1 us supply ramp | 5 us | 0.66 us | 0.80 us | 0.60 us | 1.37 us | startup |
+| chopped gain, voltage across R_in | 17.73 to 18.13 dB | 17.912 | 17.927 | 17.896 | 17.923 | gain |
+| unchopped V_A, code 135 | +-50 mV | -0.19 mV | -0.11 mV | -0.33 mV | +0.15 mV | gain |
+| unchopped V_A, code 120 | +-50 mV | -0.43 mV | -0.12 mV | -0.15 mV | -0.06 mV | gain |
+| differential loop phase margin | 55 deg | 66.8 | 71.4 | 62.9 | 70.9 | stability |
+| common-mode loop phase margin | 55 deg | 68.5 | 70.2 | 65.5 | 71.0 | stability |
+| common-mode loop gain at 1 kHz | | 68.6 dB | 63.8 dB | 69.9 dB | 64.3 dB | stability |
+| common-mode loop crossover | | 16.6 MHz | 13.9 MHz | 19.7 MHz | 16.5 MHz | stability |
+| differential loop crossover | | 35.3 MHz | 28.5 MHz | 42.4 MHz | 36.5 MHz | stability |
+| OTA gain at 1 kHz | 76 dB at ss_hot | 88.3 | 90.5 | 89.2 | 89.6 | stability |
+| OTA unity-gain frequency | | 219 MHz | 182 MHz | 258 MHz | 225 MHz | stability |
 
-The chopped gain is 20 log10 of the mean, over eight chopper periods, of the voltage across R_in (va_p to the integrator's rin_p, less the same on the n side) times the sign of the chopper phase, for codes 135 and 120, over the 1.8 x 30/255 V between them. The voltage across each R_in is its current times R_in and is near zero while the chopper switches are open, so the blank and the switch timing are those of the circuit, and the sign only flips in the middle of the blank. The figure therefore contains the chopper switch in series with R_in (about 1.2 %, or -0.10 dB, at tt), which the time-constant trim takes out of the closed loop. A model compared with it must carry the same switch resistance. The planted patch tests/faults/blank_two_mclk.patch widens the blank to two MCLK periods and moves the figure from 17.784 to 17.645 dB at tt.
+The chopped gain is 20 log10 of the mean, over eight chopper periods, of the voltage across R_in (va_p to the integrator's rin_p, less the same on the n side) times the sign of the chopper phase, for codes 135 and 120, over the 1.8 x 30/255 V between them. The voltage across each R_in is its current times R_in and is near zero while the chopper switches are open, so the blank and the switch timing are those of the circuit, and the sign only flips in the middle of the blank. The chopper switch in series with each R_in divides V_A as well, and the calibration takes it into the trimmed time constant, so the bench scales the figure by the path's voltage (V_A to the virtual ground) over R_in's, read in a straight frame: 1.011 to 1.015 over the corners. A model compared with the figure must leave the switch out in the same way. The planted patch tests/faults/blank_two_mclk.patch widens the blank to two MCLK periods and lowers the figure by 0.14 dB, which stays inside the row's window, so that case is a listed miss in signoff/pending.
 
 Start-up runs from the end of the supply ramp until both output common modes (va and vint) lie within 20 mV of vcm and both summing nodes within 0.1 V of it, each through a low-pass of two MCLK periods, up to five frames after va_reset falls. The logic's outputs are frame-rate sources, the integrator stays in reset, and there is no class-D loop.
 
@@ -88,7 +88,9 @@ The offset cases run with `make startup-offset`, which shifts the threshold of M
 
 | crossed corner (`make crossed`) | chopped gain | differential margin | common-mode margin |
 |---|---|---|---|
-| ss, res and cap low, 1.71 V, -20 C | 17.769 dB | 65.7 deg | 64.8 deg |
-| ff, res and cap high, 1.71 V, 85 C | 17.800 dB | 74.0 deg | 72.7 deg |
+| ss, res and cap low, 1.71 V, -20 C | 17.904 dB | 62.6 deg | 63.0 deg |
+| ff, res and cap high, 1.71 V, 85 C | 17.920 dB | 71.3 deg | 71.3 deg |
+| sf, res and cap high, 1.71 V, -20 C | 17.918 dB | 70.4 deg | 71.5 deg |
+| fs, res and cap low, 1.89 V, 85 C | 17.905 dB | 64.6 deg | 59.8 deg |
 
-The settling time constant, the output swing, the power of the cell and its own noise were measured with development decks that are not in the project, and their figures are not repeated here. The noise bench gives 2.64 uVrms for the whole stage at tt (estimate from .noise), and the tone bench prints the peak of va.
+The settling time constant, the output swing, the power of the cell and its own noise were measured with development decks that are not in the project, and their figures are not repeated here. The noise bench gives 2.60 uVrms for the whole stage at tt (estimate from .noise, `signoff sim signoff/inucap.toml noise`, extracted array), and the tone bench prints the peak of va.

@@ -116,22 +116,20 @@ alike within 40 fF, `signoff extract signoff/cdac_array.toml`).
 | V_A | 100 fF | 333 to 487 fF |
 | gon, goff | 50 fF | 54 fF |
 
+## Crossed corners
+
+`make crossed` runs the array bench at corners that cross the transistors against the passives, the
+supply and the temperature (signoff/crossed/corners.toml), outside CI.
+
+| capacitance across C_F beyond 32 units (limit +-10 fF) | P summing node | N summing node |
+|---|---|---|
+| ss, res and cap low, 1.71 V, -20 C | 0.90 fF | 0.25 fF |
+| ff, res and cap high, 1.71 V, 85 C | 6.85 fF | 6.20 fF |
+| sf, res and cap high, 1.71 V, -20 C | 0.91 fF | 0.26 fF |
+| fs, res and cap low, 1.89 V, 85 C | 1.11 fF | 0.46 fF |
+
 ## In the whole stage
 
 signoff/inucap.toml simulates the extracted array in place of the schematic (its `[[cell]]` entry for
-cdac_array). The table gives the rows that ran at tt with it (`signoff sim signoff/inucap.toml gain
---corner tt` and `stability`), beside the schematic figures under Results in the project's overview.
-
-| row at tt | schematic | extracted array |
-|---|---|---|
-| chopped CCCA gain | 17.891 dB | 17.891 dB |
-| phase margin, CCCA loop | 69.6 deg | 66.7 deg |
-| phase margin, CCCA common mode | 73.5 deg | 70.8 deg |
-| phase margin, integrator loop | 70.7 deg | 70.6 deg |
-| phase margin, integrator common mode | 64.7 deg | 64.3 deg |
-
-The CCCA amplifier shows 90.4 dB of DC gain and a unity-gain frequency of 216 MHz with the extracted
-array. The whole testbench did not finish within its 40 minutes at tt with the extracted array (2390 s
-of CPU), against 458 s on the schematic (`--schematic`), so its rows have not been taken on the
-layout.
-
+cdac_array), so every bench of the stage, the whole and tone testbenches included, runs on it at
+every corner, and the figures under Results in the project's overview are taken with it.
