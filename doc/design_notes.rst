@@ -453,3 +453,12 @@ The offset row runs 30 seeds of two transients each on the extracted array, abou
 core per seed, which made it the largest part of CI. The slope is now read over four chopper
 periods instead of eight; at tt with mismatch sample 1 the residual moved from 18.670 uV to
 18.663 uV (one run of the offset deck that read both records).
+
+Code files of the logic's d_cosim
+---------------------------------
+
+The whole, calibration and tone testbenches gave the logic its code file as an argument of the
+d_cosim .model line. ngspice lower-cases that line, so in a checkout whose path held capital letters
+the logic found no code file and all three benches failed at every corner. The code tables are now
+compiled into the d_cosim images (build/rtl/inucap_cosim_whole.vvp and inucap_cosim_tone.vvp, from
+build/codes/*.svh, which benches/codes.py writes), and no file path passes through ngspice.
