@@ -68,6 +68,9 @@ bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i
 
 .control
 save cm_spk spk demod vint va start_amp start_int sum_dev power xcore.bint_preset cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
+* the run pauses five frames after reset, past the end of the start-up window (about 11.3 us)
+let t_pause = t_rst + 5 * tf
+stop at $&t_pause
 tran 10n $&t_stop uic
 
 * start-up: the last moment after the supply ramp at which a common mode was off, judged until the
@@ -88,6 +91,16 @@ meas tran int_err_end find v(start_int) at = $&judge_to
 if amp_err_end > 0 or int_err_end > 0
   let startup_us = (judge_to - ramp_end) * 1e6
 end
+
+* a stage that has not started gives no closed-loop figure, and with a dead amplifier the loop runs
+* away and the rest of the run takes several times as long, so the deck prints the start-up figure
+* alone and ends; every other row of the bench is then not measured, which fails it
+if amp_err_end > 0 or int_err_end > 0
+  echo start-up window closed with a common mode off, the closed-loop part is not run
+  print startup_us
+  quit
+end
+resume
 
 meas tran t_done when v(cal_done) = 0.9 rise = 1
 let cal_time_us = (t_done - t_rst) * 1e6

@@ -462,3 +462,14 @@ d_cosim .model line. ngspice lower-cases that line, so in a checkout whose path 
 the logic found no code file and all three benches failed at every corner. The code tables are now
 compiled into the d_cosim images (build/rtl/inucap_cosim_whole.vvp and inucap_cosim_tone.vvp, from
 build/codes/*.svh, which benches/codes.py writes), and no file path passes through ngspice.
+
+Planted start-up fault against the CI time limit
+------------------------------------------------
+
+In the CI run of commit 4121686 on a clean clone, the planted open integrator bias was still running
+the whole testbench after signoff's 60 minutes for a fault, and the run failed on that time-out. With
+the integrator dead the class-D loop runs away, and one corner took 41 minutes at tt against 13 to 21
+minutes for a clean run. The whole testbench now pauses five frames after reset, past the start-up
+window, and ends there with the start-up figure alone when a common mode is still off; a clean run
+resumes and gives the same figures as before (tt and ss_cold, `signoff sim signoff/inucap.toml whole`).
+The fault then runs in 18 minutes for tt and ss_hot side by side, and still reads 10.34 us.

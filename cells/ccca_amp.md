@@ -76,14 +76,19 @@ The chopped gain is 20 log10 of the mean, over eight chopper periods, of the vol
 
 Start-up runs from the end of the supply ramp until both output common modes (va and vint) lie within 20 mV of vcm and both summing nodes within 0.1 V of it, each through a low-pass of two MCLK periods, up to five frames after va_reset falls. The logic's outputs are frame-rate sources, the integrator stays in reset, and there is no class-D loop.
 
-| start-up case (startup bench) | start-up | va, frame after release | va mean, four frames after |
+| start-up case (startup bench) | start-up | largest abs(va), frame after release | va mean, four frames after |
 |---|---|---|---|
-| tt, 30 seeds of the kit's mismatch | 0.64 to 0.98 us | 0.05 to 1.8 mV | -2.7 to +1.2 mV |
-| tt, +5 mV in series with MIP | 0.67 us | -5.0 mV | -5.4 mV |
-| tt, -5 mV in series with MIP | 0.67 us | +5.0 mV | +4.6 mV |
-| ss_cold, +5 mV in series with MIP | 1.39 us | -5.0 mV | -5.5 mV |
-| ss_cold, -5 mV in series with MIP | 1.39 us | +5.0 mV | +4.5 mV |
+| tt | 0.66 us | 0.40 mV | -0.66 mV |
+| ss_hot | 0.81 us | 0.40 mV | -0.45 mV |
+| ff_cold | 0.60 us | 0.40 mV | -0.69 mV |
+| ss_cold | 1.37 us | 0.38 mV | -0.73 mV |
+| tt, 30 seeds of the kit's mismatch | 0.58 to 0.97 us | 0.33 to 1.98 mV | -2.3 to +1.5 mV |
+| tt, +5 mV in series with MIP | 0.67 us | 5.0 mV | -5.3 mV |
+| tt, -5 mV in series with MIP | 0.67 us | 5.0 mV | +4.6 mV |
+| ss_cold, +5 mV in series with MIP | 1.40 us | 5.0 mV | -5.5 mV |
+| ss_cold, -5 mV in series with MIP | 1.40 us | 5.0 mV | +4.5 mV |
 
+The corner and seed rows come from the CI run of the Results above (`signoff run signoff/inucap.toml`), the offset rows from `make startup-offset` on the same day.
 The offset cases run with `make startup-offset`, which shifts the threshold of MIP by 5 mV, the same as a source in series with its gate. The shift needs the schematic's device names (`--schematic`).
 
 | crossed corner (`make crossed`) | chopped gain | differential margin | common-mode margin |
