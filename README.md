@@ -12,44 +12,96 @@ active-RC integrator of the class-D loop filter, whose time constant is trimmed 
                    +--v-----v-----v--+
                    |  inucap_logic   +----------------------------------> cal_done, bank[3:0]
                    +--+------+-----+-+
-        dac_p/n, chop |  chop|     | och_a/b, resets, ramp_en, bank, cmp clk       ^ cmp_out
-                      v      v     v                                             |
- outp, outn   +--------------+ sum  +------------+ va  +--------------+ vint +----+-----------+
+        dac_p/n, chop |  chop|     | och_a/b, resets, preset, ramp_en, bank, cmp clk  ^ cmp_out
+                      v      v     v                                                |
+ outp, outn   +--------------+ sum  +------------+ va  +--------------+ vint +-------+--------+
  ------------>|  cdac_array  +----->|  ccca_amp  +---->|  integrator  +--+-->| cal_comparator |
  (0 to 3.6 V) | C_DAC, C_FB, |<-----+ OTA, CMFB  |     | R_in, chopper|  |   | divider, latch |
               | C_F, HV chop |  va  +------------+     | C_int + bank |  |   +----------------+
-              +--------------+                         +--------------+  +--> vint_p, vint_n
+              | (drawn)      |                         +--------------+  +--> vint_p, vint_n
+              +--------------+
 ```
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice of the netlists that `make` builds.
-Noise is an estimate from .noise in each chopper phase, because ngspice has no periodic noise
-analysis. Nothing is extracted from a layout yet.
+The figures come from one run of `.ci/run` on a clean clone of commit 4121686 (`signoff run
+signoff/inucap.toml`, signoff 1.6c, 21 December 2026). In every bench cdac_array is the netlist
+extracted from its drawn layout (capacitance only); ccca_amp, integrator, cal_comparator and the
+logic's output buffers are schematics with estimated wire loads, which signoff's table calls "met on
+the schematic". The whole and tone benches run the RTL in d_cosim. Noise is an estimate from .noise in
+each chopper phase, because ngspice has no periodic noise analysis.
 
-| row | limit | tt | ss_hot | ff_cold | ss_cold |
+| row of the specification | limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| in-band noise at the DAC input, 20 Hz to 20 kHz (estimate) | 4.0 uVrms at most | 2.61 | 2.94 | 2.39 | 2.38 |
-| chopped CCCA gain | 17.73 to 18.13 dB | 17.891 | 17.888 | 17.890 | 17.890 |
-| residual offset, 3 sigma of 30 seeds | 100 uV | 62 | | | |
-| phase margin, CCCA loop | 55 deg at least | 69.6 | 73.8 | 66.1 | 73.6 |
-| phase margin, integrator loop | 55 deg at least | 70.7 | 76.4 | 63.9 | 78.2 |
-| phase margin, CCCA common mode | 55 deg at least | 73.5 | 74.8 | 70.5 | 75.5 |
-| phase margin, integrator common mode | 55 deg at least | 64.7 | 59.3 | 64.0 | 63.3 |
-| start-up after the supply ramp | 5 us at most | 0.55 | 0.66 | 0.68 | 1.15 |
+| in-band noise at the DAC input, 20 Hz to 20 kHz (estimate) | 4.0 uVrms at most | 2.60 | 2.92 | 2.37 | 2.36 |
+| chopped CCCA gain | 17.73 to 18.13 dB | 17.912 | 17.927 | 17.896 | 17.923 |
+| residual offset, 3 sigma of 30 seeds | 100 uV at most | 66 | | | |
+| phase margin, CCCA loop | 55 deg at least | 66.8 | 71.4 | 62.9 | 70.9 |
+| phase margin, integrator loop | 55 deg at least | 69.1 | 74.8 | 62.4 | 76.7 |
+| phase margin, CCCA common mode | 55 deg at least | 68.5 | 70.2 | 65.5 | 71.0 |
+| phase margin, integrator common mode | 55 deg at least | 64.6 | 59.7 | 63.9 | 62.9 |
+| start-up after the supply ramp (whole bench) | 5 us at most | 0.66 | 0.80 | 0.73 | 1.35 |
 | calibration time after reset | 20 us at most | 13.2 | 13.2 | 13.2 | 13.2 |
-| time constant after calibration | +-6 % | -3.7 | -3.3 | -4.8 | **-8.9** |
-| closed-loop step against 255/128 | +-0.2 dB | -0.005 | -0.004 | -0.003 | -0.004 |
-| power at 1.8 V | 3 mW at most | 1.36 | | | |
-| closed-loop tone, -1 dBFS at 19.95 kHz | +-0.2 dB | -0.010 | | | |
+| time constant after calibration | +-6 % | -1.54 | -2.76 | +2.26 | -2.25 |
+| closed-loop step against 255/128 | +-0.2 dB | -0.008 | -0.011 | -0.005 | -0.009 |
+| power at 1.8 V, supply and bias pins of the analog blocks and buffers | 3 mW at most | 1.35 | | | |
+| closed-loop tone, -1 dBFS at 19.95 kHz | +-0.2 dB | -0.009 | | | |
 | SNR, THD and agreement of the real-number model | | not built | | | |
 
-The figures come from one CI run of `signoff run signoff/inucap.toml` (signoff 1.6c) on
-20 December 2026, all on schematics. The offset row runs at tt under mismatch, and power and the tone at tt
-alone, as the specification sets them. The time constant misses at ss_cold, where the calibration
-comparator decides one step low; signoff/pending gives that and every other open item. The CCCA
-amplifier has 90.2 dB of DC gain and a unity-gain frequency of 237 MHz at tt (stability bench), and
-V_A peaks at 1.51 V differential in the tone bench.
+The offset row runs at tt under mismatch (mean minus and plus 3 sigma of 30 seeds: -56 and
++66 uV), and power and the tone at tt alone, as the specification sets them. The CCCA amplifier has
+90.5 dB of gain at 1 kHz at ss_hot (76 dB at least) and a unity-gain frequency of 182 to 258 MHz over
+the corners (stability bench), and V_A peaks at 1.49 V differential in the tone bench. The power row
+leaves out the logic, which runs in d_cosim without a supply; signoff/pending gives that and every
+other open item.
+
+| row of the project's own configuration | limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| time constant after calibration, integrator, comparator and logic alone | +-6 % | -1.37 | -2.66 | +2.34 | -2.17 |
+| the same, 30 seeds of mismatch at tt, every sample | +-6 % | -1.54 to +3.58 | | | |
+| trip error of the calibration decision, share of the threshold | +-0.8 % | 0.001 | -0.001 | 0.002 | -0.002 |
+| the same, 3 sigma of 30 seeds at tt | +-0.8 % | -0.30 to +0.33 | | | |
+| time constant at bank code 1 | 2.00 us at most | 1.48 | 1.94 | 1.10 | 1.83 |
+| time constant at bank code 14 | 2.00 us at least | 2.75 | 3.61 | 2.04 | 3.41 |
+| unchopped V_A, codes 135 and 120 | +-50 mV | -0.19, -0.43 | -0.11, -0.12 | -0.33, -0.15 | +0.15, -0.06 |
+| start-up, amplifiers and array without the loop | 5 us at most | 0.66 | 0.81 | 0.60 | 1.37 |
+| the same, 30 seeds of mismatch at tt, every sample | 5 us at most | 0.58 to 0.97 | | | |
+| speaker common mode after reset, whole bench | 50 mV at most | 7.7 | 6.3 | 5.1 | 8.6 |
+| summing nodes against the tap after reset, whole bench | 100 mV at most | 21 | 20 | 23 | 28 |
+
+`signoff run signoff/cdac_array.toml` signs off the drawn array alone: no DRC violation, 1178 devices
+and 27 ports matched by LVS, 7726 fF of extracted wiring, and 0.24 to 1.15 fF across C_F beyond its
+32 units at the four corners (limit +-10 fF); cells/cdac_array.md has the details.
+
+### Crossed corners
+
+`make crossed` runs each block's bench once at corners that cross the transistors against the
+passives, the supply and the temperature (signoff/crossed/corners.toml), outside CI and without
+mismatch. Every row was met; the closest are the bank's ends and the common-mode margins.
+
+| figure (bench) | limit | ss, R C low, 1.71 V, -20 C | ff, R C high, 1.71 V, 85 C | sf, R C high, 1.71 V, -20 C | fs, R C low, 1.89 V, 85 C |
+|---|---|---|---|---|---|
+| across C_F beyond its units, worse side (array) | +-10 fF | 0.90 | 6.85 | 0.91 | 1.11 |
+| chopped CCCA gain (gain) | 17.73 to 18.13 dB | 17.904 | 17.920 | 17.918 | 17.905 |
+| phase margins: CCCA, integrator, CCCA cm, integrator cm (stability) | 55 deg | 62.6, 60.6, 63.0, 59.0 | 71.3, 76.2, 71.3, 63.1 | 70.4, 76.8, 71.5, 65.3 | 64.6, 60.7, 59.8, 63.1 |
+| start-up without the loop (startup) | 5 us | 0.67 | 0.82 | 1.71 | 0.52 |
+| time constant after calibration, and code (cal) | +-6 % | +1.38, 14 | -1.76, 1 | -1.74, 2 | +0.74, 12 |
+| trip error of the decision (comparator) | +-0.8 % | 0.001 | 0.001 | -0.002 | 0.001 |
+| time constant at codes 1 and 14 (integrator_tau) | 2.00 us at most, at least | 1.09, 2.02 | 1.96, 3.64 | 1.70, 2.99 | 1.17, 2.17 |
+
+### Planted faults
+
+Each is a patch in tests/faults that signoff applies to a copy of the project.
+
+| fault | caught by |
+|---|---|
+| cf_wrong_side: C_F's bottom plates on the V_A of their own side, in the layout script | LVS and the array row (cdac_array) |
+| feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.89 dB at tt |
+| integrator_bias_open: the integrator's bias pin on a misspelled net | the whole bench's start-up row |
+| trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop |
+| threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners |
+| comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row |
+| blank_two_mclk: a blank of two MCLK periods in the gain bench | not caught: -0.14 dB stays inside the gain row's window (listed in signoff/pending) |
 
 ## How it works
 
@@ -61,27 +113,31 @@ C_DAC / C_F = 255 / 32. Its output reaches the integrator through R_in of 50 kOh
 at the integrator's virtual grounds demodulate it and open during the first MCLK of each frame, the
 blanking period, so the chopped gain is 8 x 64 / 65 (17.93 dB).
 
-After reset the integrator ramps a reference from a resistor divider for 64 MCLK periods in every
-second frame, and the comparator tells whether the time constant is shorter than 2.00 us (1 + h),
-half a bank step above the target, so that the search rounds. Calibration ends 13.2 us after reset.
-Every switch whose channel sits near mid-supply is an nfet_g5v0d10v5 with its gate at PVDD, because
-a 1.8 V transmission gate hardly conducts there at the slow corner.
+During reset the summing nodes sit at the 0.9 V tap and two switches close the CCCA's loop across
+C_F, so the amplifier never runs open loop and C_F keeps only its offset when they open; both DAC
+halves show 128 units until then. After reset the calibration presets the integrator's plates to a
+threshold from a resistor divider, ramps a reference into the integrator for 64 MCLK periods, and the
+comparator decides the sign of vint_p - vint_n: whether the time constant is shorter than
+2.00 us x (1 + h), with h = 3.15 %, half a bank step above the target, so that the search rounds.
+Calibration ends 13.2 us after reset. Every switch whose channel sits near mid-supply is an
+nfet_g5v0d10v5 with its gate at PVDD, because a 1.8 V transmission gate hardly conducts there at the
+slow corner.
 
 The design decisions and their reasons are in doc/design_review.rst, and every failure met on the
 way is in doc/design_notes.rst.
 
 ## Views
 
-| block | schematic | page | testbenches |
-|---|---|---|---|
-| cdac_array | cells/cdac_array.sch | | gain, offset, noise, whole |
-| ccca_amp | cells/ccca_amp.sch | cells/ccca_amp.md | gain, stability, noise, whole |
-| integrator | cells/integrator.sch | cells/integrator.md | stability, offset, whole |
-| cal_comparator | cells/cal_comparator.sch | cells/cal_comparator.md | whole |
-| hv_level_shifter | cells/hv_level_shifter.sch | | inside the cells above |
-| inucap_core | spice/inucap_core.spice | | every deck |
-| inucap_logic | rtl/inucap_logic.sv | | tests/logic, whole, tone |
-| class-D loop of the testbench | benches/classd_loop.spice | inucap/loop.py, doc/loop_gain.png | whole, tone |
+| block | schematic or source | layout | page | testbenches |
+|---|---|---|---|---|
+| cdac_array | cells/cdac_array.sch | layout/cdac_array.tcl, doc/cdac_array.png | cells/cdac_array.md | array, and every bench of the stage |
+| ccca_amp | cells/ccca_amp.sch | | cells/ccca_amp.md | gain, stability, startup, noise, whole |
+| integrator | cells/integrator.sch | | cells/integrator.md | integrator_tau, cal, stability, offset, whole |
+| cal_comparator | cells/cal_comparator.sch | | cells/cal_comparator.md | comparator, cal, whole |
+| hv_level_shifter | cells/hv_level_shifter.sch | | | inside the cells above |
+| inucap_core | spice/inucap_core.spice | | | every deck of the stage |
+| inucap_logic | rtl/inucap_logic.sv | | | tests/logic, cal, whole, tone |
+| class-D loop of the testbench | benches/classd_loop.spice | | inucap/loop.py, doc/loop_gain.png | whole, tone |
 
 ## Interface
 
@@ -106,14 +162,36 @@ about 18 kHz clips the CCCA output.
 ## Getting started
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and its Icarus bridge,
-xschem, Icarus Verilog, Python 3 with NumPy and pytest, and the sign-off command `signoff`. Only a
-run whose last line reads SIGNOFF PASS is signed off.
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sign-off
+command `signoff`, which judges what the project builds. Only a run whose last line reads SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-    make whole     # builds the netlists, the logic and the code files, then runs the whole circuit at tt
+    make whole     # builds the netlists, the logic, the code files and the array, then runs the whole circuit at tt
     make test      # the project's own tests
 
-`make signoff` runs every check and bench at every corner, as CI does. Rows that are not met yet,
-with their best figure and reason, are listed in signoff/pending.
+`make signoff` runs every check and bench of the stage at every corner, as CI does, and
+`signoff run signoff/cdac_array.toml` signs off the drawn array. Outside CI, `make crossed` runs
+each block's bench at the crossed corners, `make startup-offset` the start-up with 5 mV at one
+CCCA input, `make characterise`, `make comparator-mismatch`, `make cal-seeds` and `make cal-sweep`
+the integrator and comparator decks at the corners, under mismatch and between the corners, and
+`make switches` the on-resistance of the switches near mid-supply.
 
-CI (.ci/run on a clean clone with an empty HOME) took 22 minutes on 8 cores in the run that gave
-the table above, 20 of them in the benches.
+## Continuous integration
+
+`.ci/run` checks for the tools, builds the netlists, the logic, the code tables and the array from
+source, runs `make test`, signs off every configuration in signoff/ with `signoff run`, and prints
+signoff/pending. It takes far longer than the 30 minutes that the specification aims at, because
+every bench runs on the extracted array. The run of commit 4121686 that gave the tables above took
+114 minutes on 8 cores and failed on one item: the planted open integrator bias was still running
+the whole testbench when signoff's 60 minutes for a fault ran out. The whole testbench now ends at
+the start-up window when the stage has not started (doc/design_notes.rst), which brought that fault
+to 18 minutes for two corners side by side; CI has not been run whole since that change.
+
+| phase | wall time (run of 4121686) | where it goes (core-minutes) |
+|---|---|---|
+| build and `make test` | 2 min | netlists, logic, code tables, array, 99 tests |
+| signoff/cdac_array.toml | 1 min | DRC, LVS, extraction, array bench, two faults |
+| spec of signoff/inucap.toml | 52 min | offset 30 seeds of two transients (116), whole at four corners (79, up to 21 a run), start-up 34 runs (46), calibration 34 runs (37), tone (31, one run), gain (23), comparator 34 runs (21), stability (18), noise (12) |
+| faults of signoff/inucap.toml | 60 min, to the time-out | six patched copies side by side; the gain faults run the gain bench at four corners (about 24 core-minutes each), the open integrator bias the whole bench |
+
+The project's CI took 95 minutes for the previous submission, on the machine that runs it.
