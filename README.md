@@ -91,16 +91,17 @@ mismatch. Every row was met; the closest are the bank's ends and the common-mode
 
 ### Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project.
+Each is a patch in tests/faults that signoff applies to a copy of the project. The figures come
+from the faults check of the CI run above, except where the row says otherwise.
 
 | fault | caught by |
 |---|---|
-| cf_wrong_side: C_F's bottom plates on the V_A of their own side, in the layout script | LVS and the array row (cdac_array) |
-| feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.89 dB at tt |
-| integrator_bias_open: the integrator's bias pin on a misspelled net | the whole bench's start-up row |
-| trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop |
-| threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners |
-| comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row |
+| cf_wrong_side: C_F's bottom plates on the V_A of their own side, in the layout script | LVS, and the array row at -3988 fF (cdac_array) |
+| feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.87 to 16.91 dB |
+| integrator_bias_open: the integrator's bias pin on a misspelled net | the whole bench's start-up row, 10.34 us at tt and ss_hot (`signoff sim` of the patched copy after the change below); in the CI run it ran past signoff's 60 minutes for a fault |
+| trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop, 14.15 us |
+| threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners, up to 86.9 % |
+| comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
 | blank_two_mclk: a blank of two MCLK periods in the gain bench | not caught: -0.14 dB stays inside the gain row's window (listed in signoff/pending) |
 
 ## How it works
