@@ -25,9 +25,11 @@ $(BUILD)/rtl/inucap_cosim_%.vvp: rtl/inucap_logic.sv benches/inucap_cosim.sv $(B
 	@mkdir -p $(@D)
 	iverilog -g2012 -DCODES='"$(BUILD)/codes/$*.svh"' -o $@ rtl/inucap_logic.sv benches/inucap_cosim.sv
 
-codes: $(foreach set,$(CODE_SETS),$(BUILD)/codes/$(set).hex $(BUILD)/codes/$(set).svh $(BUILD)/codes/$(set).spice)
+CODE_FILES := $(foreach set,$(CODE_SETS),$(BUILD)/codes/$(set).svh $(BUILD)/codes/$(set).spice)
 
-$(foreach set,$(CODE_SETS),$(BUILD)/codes/$(set).hex $(BUILD)/codes/$(set).svh $(BUILD)/codes/$(set).spice) &: benches/codes.py inucap/dsm.py
+codes: $(CODE_FILES)
+
+$(CODE_FILES) &: benches/codes.py inucap/dsm.py
 	PYTHONPATH=. $(PYTHON) benches/codes.py $(BUILD)/codes
 
 layout: $(BUILD)/layout/cdac_array.gds

@@ -1,7 +1,7 @@
 """Code sequences of the whole and tone testbenches, and the parameters their decks read.
 
-Line i of a code file is the code of frame i after reset, because the logic loads each code at the
-start of the frame that follows its arrival. Line 0 stands during reset only.
+Entry i of a code table is the code of frame i after reset, because the logic loads each code at the
+start of the frame that follows its arrival. Entry 0 stands during reset only.
 """
 
 import argparse
@@ -49,9 +49,8 @@ def tone_codes():
 
 def write(name, codes, parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    dsm.write_readmemh(codes, folder / f"{name}.hex")
-    # the same codes as SystemVerilog, compiled into the logic's d_cosim image, so that no file path has
-    # to pass through ngspice, which lower-cases the arguments of a .model line
+    # the codes as SystemVerilog, compiled into the logic's d_cosim image, so that no file path has to
+    # pass through ngspice, which lower-cases the arguments of a .model line
     table = [f"// codes of the {name} testbench, written by benches/codes.py"]
     table += [f"codes[{index}] = 8'h{int(code):02x};" for index, code in enumerate(codes)]
     (folder / f"{name}.svh").write_text("\n".join(table) + "\n")
@@ -61,7 +60,7 @@ def write(name, codes, parameters, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the code files of the whole and tone testbenches")
+    parser = argparse.ArgumentParser(description="write the code tables of the whole and tone testbenches")
     parser.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
     for name, make in (("whole", whole_codes), ("tone", tone_codes)):
