@@ -88,14 +88,11 @@ if startup_us < 0
 end
 meas tran amp_err_end find v(start_amp) at = $&judge_to
 meas tran int_err_end find v(start_int) at = $&judge_to
-if amp_err_end > 0 or int_err_end > 0
-  let startup_us = (judge_to - ramp_end) * 1e6
-end
-
 * a stage that has not started gives no closed-loop figure, and with a dead amplifier the loop runs
 * away and the rest of the run takes several times as long, so the deck prints the start-up figure
 * alone and ends; every other row of the bench is then not measured, which fails it
 if amp_err_end > 0 or int_err_end > 0
+  let startup_us = (judge_to - ramp_end) * 1e6
   echo start-up window closed with a common mode off, the closed-loop part is not run
   print startup_us
   quit
