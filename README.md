@@ -98,7 +98,7 @@ from the faults check of the CI run above, except where the row says otherwise.
 |---|---|
 | cf_wrong_side: C_F's bottom plates on the V_A of their own side, in the layout script | LVS, and the array row at -3988 fF (cdac_array) |
 | feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.87 to 16.91 dB |
-| integrator_bias_open: the integrator's bias pin on a misspelled net | the whole bench's start-up row, 10.34 us at tt and ss_hot (`signoff sim` of the patched copy after the change below); in the CI run it ran past signoff's 60 minutes for a fault |
+| integrator_bias_open: the integrator's bias pin on a misspelled net | the start-up row without the loop, 14.15 us at every corner (`signoff sim` of the patched copy); the whole bench's start-up row reads 10.34 us at every corner with it (`signoff sim` of the patched copy, outside CI: 17 minutes a corner) |
 | trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop, 14.15 us |
 | threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners, up to 86.9 % |
 | comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
@@ -185,8 +185,9 @@ signoff/pending. It takes far longer than the 30 minutes that the specification 
 every bench runs on the extracted array. The run of commit 4121686 that gave the tables above took
 114 minutes on 8 cores and failed on one item: the planted open integrator bias was still running
 the whole testbench when signoff's 60 minutes for a fault ran out. The whole testbench now ends at
-the start-up window when the stage has not started (doc/design_notes.rst), which brought that fault
-to 18 minutes for two corners side by side; CI has not been run whole since that change.
+the start-up window when the stage has not started, but even so a faulted run takes 17 minutes a
+corner, and the next CI run failed on the same time-out; the fault is now judged on the start-up row
+without the loop, about a minute a corner (doc/design_notes.rst).
 
 | phase | wall time (run of 4121686) | where it goes (core-minutes) |
 |---|---|---|
