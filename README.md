@@ -24,7 +24,7 @@ active-RC integrator of the class-D loop filter, whose time constant is trimmed 
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 4121686 (`signoff run
+The figures come from one run of `.ci/run` on a clean clone of commit d251cb3 (`signoff run
 signoff/inucap.toml`, signoff 1.6c, 21 December 2026). In every bench cdac_array is the netlist
 extracted from its drawn layout (capacitance only); ccca_amp, integrator, cal_comparator and the
 logic's output buffers are schematics with estimated wire loads, which signoff's table calls "met on
@@ -98,7 +98,7 @@ from the faults check of the CI run above, except where the row says otherwise.
 |---|---|
 | cf_wrong_side: C_F's bottom plates on the V_A of their own side, in the layout script | LVS, and the array row at -3988 fF (cdac_array) |
 | feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.87 to 16.91 dB |
-| integrator_bias_open: the integrator's bias pin on a misspelled net | the start-up row without the loop, 14.15 us at every corner (`signoff sim` of the patched copy); the whole bench's start-up row reads 10.34 us at every corner with it (`signoff sim` of the patched copy, outside CI: 17 minutes a corner) |
+| integrator_bias_open: the integrator's bias pin on a misspelled net | the start-up row without the loop, 14.15 us at every corner; the whole bench's start-up row reads 10.34 us at every corner with it (`signoff sim` of the patched copy, outside CI: 17 minutes a corner) |
 | trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop, 14.15 us |
 | threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners, up to 86.9 % |
 | comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
@@ -182,18 +182,19 @@ the integrator and comparator decks at the corners, under mismatch and between t
 `.ci/run` checks for the tools, builds the netlists, the logic, the code tables and the array from
 source, runs `make test`, signs off every configuration in signoff/ with `signoff run`, and prints
 signoff/pending. It takes far longer than the 30 minutes that the specification aims at, because
-every bench runs on the extracted array. The run of commit 4121686 that gave the tables above took
-114 minutes on 8 cores and failed on one item: the planted open integrator bias was still running
-the whole testbench when signoff's 60 minutes for a fault ran out. The whole testbench now ends at
-the start-up window when the stage has not started, but even so a faulted run takes 17 minutes a
-corner, and the next CI run failed on the same time-out; the fault is now judged on the start-up row
-without the loop, about a minute a corner (doc/design_notes.rst).
+every bench runs on the extracted array. The run of commit d251cb3 that gave the tables above took
+78 minutes on 8 cores and exited 0: SIGNOFF PASS for cdac_array, SIGNOFF OPEN for inucap with only
+the rows and the fault of signoff/pending open. Two earlier runs failed on signoff's 60 minutes for a
+fault, while the planted open integrator bias ran the whole testbench (17 minutes a corner even when
+the testbench ends at its start-up window); that fault is now judged on the start-up row without the
+loop, about a minute a corner (doc/design_notes.rst).
 
-| phase | wall time (run of 4121686) | where it goes (core-minutes) |
+| phase | wall time (run of d251cb3) | where it goes (core-minutes, from an earlier run of the same benches) |
 |---|---|---|
-| build and `make test` | 2 min | netlists, logic, code tables, array, 99 tests |
+| build and `make test` | 1 min | netlists, logic, code tables, array, 99 tests |
 | signoff/cdac_array.toml | 1 min | DRC, LVS, extraction, array bench, two faults |
-| spec of signoff/inucap.toml | 52 min | offset 30 seeds of two transients (116), whole at four corners (79, up to 21 a run), start-up 34 runs (46), calibration 34 runs (37), tone (31, one run), gain (23), comparator 34 runs (21), stability (18), noise (12) |
-| faults of signoff/inucap.toml | 60 min, to the time-out | six patched copies side by side; the gain faults run the gain bench at four corners (about 24 core-minutes each), the open integrator bias the whole bench |
+| spec of signoff/inucap.toml | 53 min | offset 30 seeds of two transients (116), whole at four corners (79, up to 21 a run), start-up 34 runs (46), calibration 34 runs (37), tone (31, one run), gain (23), comparator 34 runs (21), stability (18), noise (12) |
+| faults of signoff/inucap.toml | 24 min | six patched copies side by side; the two gain faults run the gain bench at four corners (about 24 core-minutes each) |
 
-The project's CI took 95 minutes for the previous submission, on the machine that runs it.
+The project's CI took 118 minutes for the previous submission, on the machine that runs it, and
+failed on the fault time-out above.
