@@ -474,9 +474,9 @@ window, and ends there with the start-up figure alone when a common mode is stil
 resumes and gives the same figures as before (tt and ss_cold, `signoff sim signoff/inucap.toml whole`).
 The fault then runs in 18 minutes for tt and ss_hot side by side, and still reads 10.34 us.
 
-The next CI run, with that change, failed on the same time-out. A dead integrator leaves high-impedance
-nodes that hold ngspice to small time steps, so the 12.5 us up to the pause take 17 minutes a corner
-(ff_cold and ss_cold side by side, `signoff sim` of the patched copy, both 10.34 us), where a clean
-run covers its 90 us in 13 to 21; four corners beside five other faults do not fit in 60 minutes.
-The open bias is now judged on the start-up row without the class-D loop (startup_reset), whose
-bench ends 8 us after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.
+The next CI run, with that change, failed on the same time-out. With the fault planted, the 12.5 us
+up to the pause take 17 minutes a corner (ff_cold and ss_cold side by side, `signoff sim` of the
+patched copy, both 10.34 us), where a clean run covers its 90 us in 13 to 21; why those steps are so
+small was not traced. Four corners beside five other faults do not fit in 60 minutes. The open bias
+is now judged on the start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us
+after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.

@@ -126,7 +126,7 @@ covers it.
        still off at the window's end prints the whole window, past the limit.
      - whole.startup_us at every corner, 10.34 us with the open integrator bias of
        tests/faults/integrator_bias_open.patch planted (signoff sim, outside CI); in CI that fault
-       fails startup.startup_us, the same window without the class-D loop
+       fails startup_reset, the start-up bench without the class-D loop, at every corner
    * - R12
      - The gain row multiplied V_A by exact 64-MCLK windows of the bench, so a blank of two MCLK
        periods in the circuit (-0.14 dB) still printed 17.89 dB.

@@ -189,7 +189,7 @@ fault, while the planted open integrator bias ran the whole testbench (17 minute
 the testbench ends at its start-up window); that fault is now judged on the start-up row without the
 loop, about a minute a corner (doc/design_notes.rst).
 
-| phase | wall time (run of d251cb3) | where it goes (core-minutes, from an earlier run of the same benches) |
+| phase | wall time (run of d251cb3) | where it goes (core-minutes, from the run of 4121686) |
 |---|---|---|
 | build and `make test` | 1 min | netlists, logic, code tables, array, 99 tests |
 | signoff/cdac_array.toml | 1 min | DRC, LVS, extraction, array bench, two faults |
