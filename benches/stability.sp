@@ -176,6 +176,10 @@ let integrator_cm_pm_deg = 180 - abs(phase_int_cm)
 let ccca_loop_mhz = ugf_ccca / 1e6
 let ccca_amp_ugf_mhz = ccca_amp_ugf / 1e6
 print ccca_pm_deg ccca_cm_pm_deg integrator_pm_deg integrator_cm_pm_deg ccca_loop_mhz ccca_amp_ugf_mhz ccca_amp_db ccca_cm_loop_db
+* loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stability_loops.dat db_ccca ph_ccca db_int ph_int db_ccca_cm ph_ccca_cm db_int_cm ph_int_cm
 .endc
 
 .end

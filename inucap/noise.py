@@ -302,10 +302,12 @@ def phase_noise(phase, folder, header, netlists, hv):
         f"noise v(vint_p, vint_n) vin dec 20 {AUDIO_HZ[0]:g} {AUDIO_HZ[1]:g} 1",
         "setplot noise2",
         f"print all > audio{phase}.txt",
-        f"noise v(vint_p, vint_n) vin lin {len(harmonics)} {harmonics[0]:.6g} {harmonics[-1]:.6g} 1",
-        "setplot noise3",
+        "setplot noise1",
         "set wr_vecnames",
         "set wr_singlescale",
+        f"wrdata density{phase}.txt all",
+        f"noise v(vint_p, vint_n) vin lin {len(harmonics)} {harmonics[0]:.6g} {harmonics[-1]:.6g} 1",
+        "setplot noise3",
         f"wrdata harmonics{phase}.txt all",
     ]
     steered = body + "\n" + injectors(hv, conductances) + "\n" + "\n".join(
