@@ -90,3 +90,13 @@ switches:
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: flow verif
+
+# the stock OpenROAD flow on the logic, in a run folder of its own under build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# reset test and the self-checking bench around the real-number model
+verif:
+	$(PYTHON) verif/run.py

@@ -1,0 +1,31 @@
+define_corners slow fast
+read_liberty -corner slow $::env(SLOW_LIB_FILES)
+read_liberty -corner fast $::env(FAST_LIB_FILES)
+read_db $::env(RESULTS)/6_final.odb
+read_spef $::env(RESULTS)/6_final.spef
+
+set ::clock_tree_built 1
+read_sdc $::env(INUCAP_SDC)
+set_propagated_clock [all_clocks]
+
+# every register and port path must be timed
+check_setup -verbose
+
+foreach corner {slow fast} {
+    puts "setup_slack_ns $corner [sta::format_time [sta::worst_slack_corner [sta::find_corner $corner] max] 4]"
+    puts "hold_slack_ns $corner [sta::format_time [sta::worst_slack_corner [sta::find_corner $corner] min] 4]"
+    report_checks -path_delay max -corner $corner -format full_clock_expanded
+    report_checks -path_delay min -corner $corner -format full_clock_expanded
+}
+
+set cells 0
+set area 0.0
+foreach instance [[ord::get_db_block] getInsts] {
+    set master [$instance getMaster]
+    if {[$master getType] ne "CORE"} continue
+    if {[regexp {__(fill|decap|tapvpwrvgnd)} [$master getName]]} continue
+    incr cells
+    set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+puts "cells $cells"
+puts "area_um2 [format %.1f $area]"
