@@ -23,6 +23,3 @@ export TNS_END_PERCENT = 100
 # port budgets count from the built tree, so timing is repaired after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(INUCAP_ROOT)/flow/post_cts.tcl
-
-# KLayout's DRC runs on one thread from a copy of the platform's deck
-export KLAYOUT_DRC_FILE = $(WORK_HOME)/sky130hd.lydrc

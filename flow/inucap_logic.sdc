@@ -38,5 +38,6 @@ set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports cmp_clk]
 
 # rst_n is asynchronous and reaches only the clear pins of the reset synchroniser, whose two stages
 # absorb a release near the clock edge, so it keeps a delay bound and no hold check
+set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

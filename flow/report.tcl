@@ -12,8 +12,8 @@ set_propagated_clock [all_clocks]
 check_setup -verbose
 
 foreach corner {slow fast} {
-    puts "setup_slack_ns $corner [sta::format_time [sta::worst_slack_corner [sta::find_corner $corner] max] 4]"
-    puts "hold_slack_ns $corner [sta::format_time [sta::worst_slack_corner [sta::find_corner $corner] min] 4]"
+    puts "setup_slack_ns $corner [format %.4f [sta::worst_slack -max -corner $corner]]"
+    puts "hold_slack_ns $corner [format %.4f [sta::worst_slack -min -corner $corner]]"
     report_checks -path_delay max -corner $corner -format full_clock_expanded
     report_checks -path_delay min -corner $corner -format full_clock_expanded
 }

@@ -22,7 +22,11 @@ def read_figures(report_log, route_metrics, drc_count):
         corners = {corner for corner, _ in found}
         if corners != {"slow", "fast"} or len(found) != 2:
             raise ValueError(f"{report_log}: no {kind} slack for both corners")
-        figures[f"{kind}_slack_ns"] = min(float(value) for _, value in found)
+        worst = min(float(value) for _, value in found)
+        # OpenSTA gives a huge slack when no path is timed
+        if abs(worst) > 1000:
+            raise ValueError(f"{report_log}: {kind} slack of {worst} ns, so no path was timed")
+        figures[f"{kind}_slack_ns"] = worst
     for name in ("cells", "area_um2"):
         found = re.findall(rf"(?m)^{name} (\S+)$", text)
         if len(found) != 1:
@@ -57,12 +61,17 @@ def main():
     runs.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="run-", dir=runs))
 
-    # the platform's DRC deck asks for four threads
+    # the platform's DRC deck asks for four threads, and its config.mk names the deck, so the copy is
+    # given on the command line
     deck = Path(flow_home) / f"platforms/{PLATFORM}/drc/{PLATFORM}.lydrc"
-    (work / f"{PLATFORM}.lydrc").write_text(re.sub(r"(?m)^threads\(\d+\)", "threads(1)", deck.read_text()))
+    copy = work / f"{PLATFORM}.lydrc"
+    text, found = re.subn(r"(?m)^threads\(\d+\)", "threads(1)", deck.read_text())
+    if found != 1:
+        raise ValueError(f"{deck}: no single threads() line")
+    copy.write_text(text)
 
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-            f"INUCAP_ROOT={ROOT}", "NUM_CORES=1"]
+            f"INUCAP_ROOT={ROOT}", "NUM_CORES=1", f"KLAYOUT_DRC_FILE={copy}"]
     start = time.monotonic()
     run(make + ["finish"], work / "flow.log")
     run(make + ["drc"], work / "drc.log")

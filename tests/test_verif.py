@@ -93,6 +93,11 @@ def test_negative_slack_is_kept(tmp_path):
     assert figures["hold_slack_ns"] == -0.02
 
 
+def test_untimed_design_fails(tmp_path):
+    with pytest.raises(ValueError):
+        flow.read_figures(*write_reports(tmp_path, "1e+30", "1e+30", 0.1, 0.1))
+
+
 def test_violations_add_routing_and_drc(tmp_path):
     figures = flow.read_figures(*write_reports(tmp_path, 1, 1, 1, 1, routing=3, drc="5\n"))
     assert figures["violations"] == 8
