@@ -47,7 +47,7 @@ def main():
         status = 1
 
     try:
-        log = simulate("bench", [LOGIC, MODEL, ROOT / "verif/inucap_logic_bench.sv"], folder)
+        log = simulate("model", [LOGIC, MODEL, ROOT / "verif/inucap_logic_bench.sv"], folder)
         print(f"failures = {read_count(log, 'failures')}")
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
