@@ -480,3 +480,23 @@ patched copy, both 10.34 us), where a clean run covers its 90 us in 13 to 21; wh
 small was not traced. Four corners beside five other faults do not fit in 60 minutes. The open bias
 is now judged on the start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us
 after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.
+
+Routing of the logic against the first row's rail
+-------------------------------------------------
+
+The first run of the stock OpenROAD flow on inucap_logic (flow/run.py, sky130hd) left one met2
+spacing violation that the detailed router did not clear in 20 iterations: the mclk pin on the top
+edge of the die sat beside a VSS via stack of the top row's rail, at the default core margin of
+about 1 um. flow/config.mk now sets CORE_MARGIN to 4 um, and the run routes with no violation.
+
+The platform's config.mk names KLayout's DRC deck, so a design's config.mk cannot replace it, and
+the first run checked its layout with the stock deck on four threads. flow/run.py now writes a copy
+of the deck with one thread into the run's own folder and names it on the make command line.
+
+With both changes, `signoff sim signoff/inucap.toml flow` (one run, 344 s for the flow and the DRC)
+gives 1.467 ns of setup slack, at the slow corner, and 0.074 ns of hold slack, at the fast corner,
+with the 5 % derate, and no routing or DRC violation. The routed logic has 251 standard cells
+(2988 um2 without taps and fill) on a die of 85.9 x 85.9 um. The worst setup path is the
+comparator's decision into the search registers, which the constraints give half an MCLK period
+although the logic reads it one and a half periods after the comparator is clocked. The worst hold
+check is the removal of the synchronised reset at the flip-flops that it clears.
