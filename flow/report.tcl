@@ -1,8 +1,8 @@
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
-read_db $::env(RESULTS)/6_final.odb
-read_spef $::env(RESULTS)/6_final.spef
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_spef $::env(RESULTS_DIR)/6_final.spef
 
 set ::clock_tree_built 1
 read_sdc $::env(INUCAP_SDC)

@@ -16,6 +16,9 @@ DESIGN = "inucap_logic"
 
 def read_figures(report_log, route_metrics, drc_count):
     text = report_log.read_text()
+    unchecked = re.findall(r"(?m)^Warning: There (?:is|are) .*$", text)
+    if unchecked:
+        raise ValueError(f"{report_log}: check_setup found {'; '.join(unchecked)}")
     figures = {}
     for kind in ("setup", "hold"):
         found = re.findall(rf"(?m)^{kind}_slack_ns (slow|fast) (\S+)$", text)
@@ -77,10 +80,8 @@ def main():
     run(make + ["drc"], work / "drc.log")
     flow_seconds = time.monotonic() - start
 
-    results = work / f"results/{PLATFORM}/{DESIGN}/base"
-    environment = dict(os.environ, RESULTS=str(results), INUCAP_SDC=str(FLOW / "inucap_logic.sdc"),
-                       SLOW_LIB_FILES=lib("ss_100C_1v60"), FAST_LIB_FILES=lib("ff_n40C_1v95"))
-    run(["openroad", "-no_init", "-exit", str(FLOW / "report.tcl")], work / "report.log", env=environment)
+    # the flow's own session, with its corners, reads the routed layout and its extraction again
+    run(make + ["run", f"RUN_SCRIPT={FLOW / 'report.tcl'}", "RUN_LOG_NAME_STEM=report"], work / "report.log")
 
     figures = read_figures(work / "report.log", work / f"logs/{PLATFORM}/{DESIGN}/base/5_2_route.json",
                            work / f"reports/{PLATFORM}/{DESIGN}/base/6_drc_count.rpt")
@@ -89,13 +90,9 @@ def main():
         print(f"{name} = {value:g}")
 
 
-def lib(corner):
-    return f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-
-
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, KeyError) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

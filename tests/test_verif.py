@@ -93,6 +93,13 @@ def test_negative_slack_is_kept(tmp_path):
     assert figures["hold_slack_ns"] == -0.02
 
 
+def test_unconstrained_port_fails(tmp_path):
+    report, metrics, count = write_reports(tmp_path, 1, 1, 1, 1)
+    report.write_text("Warning: There is 1 input port missing set_input_delay.\n" + report.read_text())
+    with pytest.raises(ValueError):
+        flow.read_figures(report, metrics, count)
+
+
 def test_untimed_design_fails(tmp_path):
     with pytest.raises(ValueError):
         flow.read_figures(*write_reports(tmp_path, "1e+30", "1e+30", 0.1, 0.1))
