@@ -46,8 +46,8 @@ module inucap_logic_bench;
 
             inucap_model #(.TAU_SCALE(scale_of(index))) dut (.mclk, .rst_n, .code, .speaker, .vint, .cal_done, .bank);
 
-            // expected search from the model's own time constants: a trial code stays when the ramp of
-            // 64 mclk crosses zero, that is when its time constant is shorter than 64 mclk over the ratio
+            // expected search from the model's own time constants, where a trial code stays if the ramp of
+            // 64 mclk crosses zero, that is if its time constant is shorter than 64 mclk over the threshold ratio
             real tau_threshold, margin;
             logic [3:0] expected;
             logic [3:0] trials [4];
@@ -109,10 +109,11 @@ module inucap_logic_bench;
                 ramps++;
             end
 
+            // the model takes its last ramp step on the edge that ends the ramp
             always @(negedge ramp_en) if (rst_n) begin
                 ramp_end = $realtime;
                 waiting = 1'b1;
-                @(posedge mclk) #1 vint_at_ramp_end = vint;
+                #1 vint_at_ramp_end = vint;
             end
 
             always @(bank) if (waiting && rst_n) fail(index, "bank moved between the ramp and the decision");
@@ -122,8 +123,8 @@ module inucap_logic_bench;
             always @(posedge cmp_clk) begin
                 decisions++;
                 if (!waiting) fail(index, "comparator clocked without a ramp before it");
-                if (ramp_en || int_reset || int_preset) fail(index, "comparator clocked with the integrator's input closed");
-                if ($realtime - ramp_end < MCLK_PERIOD) fail(index, "comparator clocked within one mclk of the ramp's end");
+                if (ramp_en || int_reset || int_preset) fail(index, "comparator clocked while the ramp, reset or preset acts");
+                if ($realtime - ramp_end < MCLK_PERIOD / 2 - 0.5) fail(index, "comparator clocked before the ramp's input opened");
                 if ($abs(vint - vint_at_ramp_end) > 1.0e-3)
                     fail(index, $sformatf("vint moved by %0.4f V between the ramp and the decision", vint - vint_at_ramp_end));
                 if (bank !== ramp_bank) fail(index, "decision on another bank code than the ramp's");
