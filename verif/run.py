@@ -47,6 +47,8 @@ def main():
         status = 1
 
     try:
+        if not MODEL.is_file():
+            raise RuntimeError(f"no real-number model at {MODEL}")
         log = simulate("model", [LOGIC, MODEL, ROOT / "verif/inucap_logic_bench.sv"], folder)
         print(f"failures = {read_count(log, 'failures')}")
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
