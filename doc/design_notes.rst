@@ -500,3 +500,14 @@ with the 5 % derate, and no routing or DRC violation. The routed logic has 251 s
 comparator's decision into the search registers, which the constraints give half an MCLK period
 although the logic reads it one and a half periods after the comparator is clocked. The worst hold
 check is the removal of the synchronised reset at the flip-flops that it clears.
+
+Decision timing in the logic's bench
+------------------------------------
+
+The first version of the self-checking bench around the model (verif/inucap_logic_bench.sv) took
+vint one MCLK after the ramp ended and compared it with vint at the comparator's clock. A decision
+half an MCLK after the ramp, which the ordering of the calibration allows, was then compared with a
+stale value and counted as a failure. The bench now takes vint on the edge that ends the ramp, where
+the model has taken its last ramp step, and requires only that the comparator is clocked at least
+half an MCLK after the ramp, with the ramp, the integrator reset and the preset off and the bank
+unchanged.
