@@ -113,6 +113,7 @@ module inucap_model #(
     real drive;
     real input_integral;
     real vint_state = 0.0;
+    real chopped = 0.0;
 
     initial begin
         va = 0.0;
@@ -150,6 +151,7 @@ module inucap_model #(
 
         tau = TAU_SCALE * (TAU_FIXED + TAU_STEP * real'(bank));
         drive = 0.0;
+        chopped = och_a ? input_integral : och_b ? -input_integral : 0.0;
         if (och_a) drive = -input_integral;
         else if (och_b) drive = input_integral;
         else if (ramp_en) drive = -RAMP * MCLK_PERIOD;
