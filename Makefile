@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches clean
+.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches model-params model-linearity model-spectrum model-cal-spread clean
 
 all: netlists rtl codes layout
 
@@ -87,6 +87,26 @@ switches:
 	mkdir -p $(BUILD)/bench
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice ss\n' "$$PDK_ROOT" > $(BUILD)/bench/ss_header.spice
 	cd benches && ngspice -b switch.sp | grep -E '^r_|rror'
+
+# long records of the real-number model, with the parameters of one model bench run at tt
+MODEL_RUN := $(BUILD)/signoff/model-params
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/tt/model_1/model_values.svh
+STUDY := PYTHONPATH=. $(PYTHON) -m inucap.model_study --params $(MODEL_PARAMS)
+
+model-params: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS): | all
+	signoff sim signoff/inucap.toml model --corner tt --out $(MODEL_RUN)
+	@test -s $@
+
+model-linearity: $(MODEL_PARAMS)
+	$(STUDY) linearity --out $(BUILD)/model/linearity
+
+model-spectrum: $(MODEL_PARAMS)
+	$(STUDY) spectrum --out $(BUILD)/model/spectrum
+
+model-cal-spread: $(MODEL_PARAMS)
+	$(STUDY) cal-spread --out $(BUILD)/model/cal-spread
 
 clean:
 	rm -rf $(BUILD)

@@ -233,7 +233,7 @@ def model_values(units, unit, ccca, integrator, trip_pct, density, vdd, tau_scal
     for side in "PN":
         for bit in range(8):
             values[f"DAC_{side}{bit}"] = units[f"dac_{side.lower()}{bit}"]
-    lines = [f"    .{name}({value!r})," for name, value in values.items()] + [f"    .SEED({int(seed)})"]
+    lines = [f"    .{name}({float(value)!r})," for name, value in values.items()] + [f"    .SEED({int(seed)})"]
     return "\n".join(lines) + "\n"
 
 
@@ -249,7 +249,7 @@ def compile_model(root, folder, values_text):
                "--top-module", "model_tb", "-o", "model_tb", *(str(root / source) for source in SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True, cwd=root)
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
-    binary = folder / "obj" / "model_tb"
+    binary = (folder / "obj" / "model_tb").resolve()
     if done.returncode != 0 or not binary.exists():
         raise ModelError(f"Verilator failed; see {folder / 'verilator.log'}")
     return binary
@@ -258,8 +258,8 @@ def compile_model(root, folder, values_text):
 def run_model(binary, codes, folder, name, open_loop=False, waves_frames=0):
     codes_path = folder / f"{name}.hex"
     dsm.write_readmemh(codes, codes_path)
-    out = folder / f"{name}.txt"
-    arguments = [str(binary), f"+codes={codes_path}", f"+frames={len(codes)}", f"+out={out}"]
+    out = (folder / f"{name}.txt").resolve()
+    arguments = [str(binary), f"+codes={codes_path.resolve()}", f"+frames={len(codes)}", f"+out={out}"]
     if open_loop:
         arguments.append("+open_loop")
     if waves_frames:
@@ -334,7 +334,7 @@ def main(argv=None):
     parser.add_argument("--root", default=os.getcwd())
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
