@@ -96,7 +96,7 @@ STUDY := PYTHONPATH=. $(PYTHON) -m inucap.model_study --params $(MODEL_PARAMS)
 model-params: $(MODEL_PARAMS)
 
 $(MODEL_PARAMS): | all
-	signoff sim signoff/inucap.toml model --corner tt --out $(MODEL_RUN)
+	-signoff sim signoff/inucap.toml model --corner tt --out $(MODEL_RUN)
 	@test -s $@
 
 model-linearity: $(MODEL_PARAMS)

@@ -480,3 +480,31 @@ patched copy, both 10.34 us), where a clean run covers its 90 us in 13 to 21; wh
 small was not traced. Four corners beside five other faults do not fit in 60 minutes. The open bias
 is now judged on the start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us
 after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.
+
+Real-number model: leakage of the speaker's out-of-band noise
+-------------------------------------------------------------
+
+The first SNR figures of the model came from a rectangular window over a coherent record of the
+speaker, averaged over each frame. With the drawn units replaced by exact binary weights and no
+device noise, the model read 96.3 dB where the modulator's codes alone read 109.8 dB, and the excess
+was a white floor near -139.5 dBc per Hz. A linear PWM and an ideal integrator in place of the IP
+left it unchanged, and a modulator with an out-of-band gain of 1.6 instead of 2 lowered it, because
+the speaker carries the modulator's out-of-band noise up to the peak of the loop near 100 kHz and the
+ends of a record that is not periodic in that noise leak it into every bin. The spectrum is now taken
+through a four-term Blackman-Harris window, with four bins on each side of the tone and of each
+harmonic given to that line: 111.6 dB for the same record, and 111.6 dB for the codes.
+
+Real-number model: linearity of the drawn DAC
+---------------------------------------------
+
+The model bench reads every group of the drawn array from its extracted netlist
+(benches/model_array.sp). At tt each DAC bit carries 0.25 to 2.8 fF beyond its units from its
+bottom-plate track, the largest on bit 0 (4.3 to 5.3 % of a 54.04 fF unit), while bit 7 carries less
+than 0.5 fF either way. These are systematic weight errors of the 8-bit DAC, which the modulator's
+codes exercise at every level, and chopping does not remove them. With them the model gives 83.6 dB
+of SNR and THD of -74.8 to -78.4 dBc at tt over three seeds of the array, with or without the device
+noise. With exact binary weights and the same parameters otherwise it gives 109.3 dB of SNR with the
+device noise and 111.6 dB without, and THD of -115.6 dBc (`signoff sim signoff/inucap.toml model
+--corner tt`, then the same records with the weights replaced). The fix lies in the array's layout,
+either units of the small bits trimmed by their track capacitance or tracks kept off the
+summing-node straps, or in dynamic element matching of the DAC, and it is not made yet.

@@ -29,6 +29,7 @@ TONE_HZ = 1e3
 RECORD = 2**15
 LEAD = 6000
 HARMONICS = range(2, 20)
+GUARD = 4
 ARRAY_SEEDS = (1, 2, 3)
 GROUPS = [f"dac_{side}{bit}" for side in "pn" for bit in range(8)] + ["vref_p", "vref_n", "fb_p", "fb_n", "f_p", "f_n",
                                                                        "total_p", "total_n"]
@@ -48,22 +49,38 @@ def _record(values, cycles):
         raise ModelError(f"a record of shape {values.shape} is no record")
     if not np.all(np.isfinite(values)):
         raise ModelError("the record has a non-finite sample")
-    if not 0 < cycles < values.size // 2:
+    if not GUARD < cycles < values.size // 2 - GUARD:
         raise ModelError(f"tone bin {cycles} is outside the record's spectrum")
     return values
 
 
+def blackman_harris(size):
+    k = np.arange(size)
+    return (0.35875 - 0.48829 * np.cos(2 * np.pi * k / size) + 0.14128 * np.cos(4 * np.pi * k / size)
+            - 0.01168 * np.cos(6 * np.pi * k / size))
+
+
 def spectrum(values, cycles, sample_rate=FRAME_RATE):
+    """Power spectrum through a Blackman-Harris window.
+
+    A rectangular window leaks the out-of-band noise of the modulator, which the speaker carries up
+    to the LC's peak near 100 kHz, into the band at about -140 dBc per Hz, so the record is windowed
+    even though the tone is coherent.
+    """
     values = _record(values, cycles)
-    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    power = np.abs(np.fft.rfft((values - values.mean()) * blackman_harris(values.size))) ** 2
     frequency = np.fft.rfftfreq(values.size, 1 / sample_rate)
     if power[cycles] <= 0:
         raise ModelError("the record holds no tone")
     return power, frequency
 
 
+def _lobe(index, size):
+    return slice(max(index - GUARD, 0), min(index + GUARD + 1, size))
+
+
 def _harmonic_bins(cycles, frequency, band, harmonics):
-    return [cycles * order for order in harmonics if cycles * order < frequency.size
+    return [cycles * order for order in harmonics if cycles * order + GUARD < frequency.size
             and frequency[cycles * order] <= band[1]]
 
 
@@ -71,11 +88,11 @@ def snr_db(values, cycles, sample_rate=FRAME_RATE, band=BAND, harmonics=HARMONIC
     """Tone over the rest of the band less its harmonics, from a coherent record."""
     power, frequency = spectrum(values, cycles, sample_rate)
     in_band = (frequency >= band[0]) & (frequency <= band[1])
-    in_band[cycles] = False
-    in_band[_harmonic_bins(cycles, frequency, band, harmonics)] = False
+    for index in [cycles, *_harmonic_bins(cycles, frequency, band, harmonics)]:
+        in_band[_lobe(index, power.size)] = False
     if not in_band.any():
         raise ModelError("no bin in the band")
-    return 10 * math.log10(power[cycles] / power[in_band].sum())
+    return 10 * math.log10(power[_lobe(cycles, power.size)].sum() / power[in_band].sum())
 
 
 def sinad_db(values, cycles, sample_rate=FRAME_RATE, band=BAND):
@@ -88,7 +105,8 @@ def thd_dbc(values, cycles, sample_rate=FRAME_RATE, band=BAND, harmonics=HARMONI
     bins = _harmonic_bins(cycles, frequency, band, harmonics)
     if not bins:
         raise ModelError("no harmonic falls in the band")
-    return 10 * math.log10(power[bins].sum() / power[cycles])
+    harmonic = sum(power[_lobe(index, power.size)].sum() for index in bins)
+    return 10 * math.log10(harmonic / power[_lobe(cycles, power.size)].sum())
 
 
 def amplitude(values, cycles):
@@ -318,7 +336,7 @@ def closed_loop(binary, folder, name, level_dbfs=TONE_LEVEL_DBFS, frequency=TONE
             "codes": codes[-record:]}
 
 
-def measure(root, folder, header, netlist, vdd):
+def measure(root, folder, header, netlist):
     corner = Corner(root, folder, header, netlist)
     jobs = {"gain": corner.gain, "ccca": corner.ccca, "integrator": corner.integrator, "comparator": corner.comparator,
             "noise": corner.noise_density}
@@ -344,7 +362,7 @@ def main(argv=None):
     root = Path(args.root).resolve()
 
     try:
-        blocks = measure(root, folder, header, netlist, vdd)
+        blocks = measure(root, folder, header, netlist)
         density, inband = blocks["noise"]
         print(f"transistors: chopped gain {blocks['gain']:.4f} dB, CCCA gain {blocks['ccca']['ccca_gain']:.4g}, "
               f"settling {blocks['ccca']['ccca_tau_ns']:.3f} ns, V_A limit {blocks['ccca']['va_limit']:.3f} V")
@@ -360,38 +378,34 @@ def main(argv=None):
                                                          "f_n", "parasitic_p", "parasitic_n")))
             builds[seed] = model_values(units, unit, blocks["ccca"], blocks["integrator"], blocks["comparator"],
                                         density, vdd, seed=seed)
-        quiet = model_values(*reversed(array_units(blocks[f"array_{ARRAY_SEEDS[0]}"])), blocks["ccca"],
-                             blocks["integrator"], blocks["comparator"], 0.0, vdd)
 
         with ThreadPoolExecutor(CORES) as pool:
-            binaries = dict(zip([*ARRAY_SEEDS, "quiet"], pool.map(
-                lambda item: compile_model(root, folder / f"model_{item[0]}", item[1]),
-                [*builds.items(), ("quiet", quiet)])))
+            binaries = dict(zip(ARRAY_SEEDS, pool.map(
+                lambda item: compile_model(root, folder / f"model_{item[0]}", item[1]), builds.items())))
 
-        gain_model, _, _ = model_gain(binaries[ARRAY_SEEDS[0]], folder / f"model_{ARRAY_SEEDS[0]}")
+        first = ARRAY_SEEDS[0]
+        gain_model, _, _ = model_gain(binaries[first], folder / f"model_{first}")
         with ThreadPoolExecutor(CORES) as pool:
-            noisy = pool.submit(closed_loop, binaries[ARRAY_SEEDS[0]], folder / f"model_{ARRAY_SEEDS[0]}", "snr",
-                                waves_frames=200)
-            quiet_runs = list(pool.map(lambda seed: closed_loop(binaries[seed] if seed != "quiet" else binaries["quiet"],
-                                                                folder / f"model_{seed}", "thd"),
-                                       [*ARRAY_SEEDS[1:], "quiet"]))
-            noisy = noisy.result()
+            runs = list(pool.map(lambda seed: closed_loop(binaries[seed], folder / f"model_{seed}", "tone",
+                                                          waves_frames=200 if seed == first else 0), ARRAY_SEEDS))
+
+        noisy = runs[0]
+        snr = snr_db(noisy["speaker"], noisy["cycles"])
+        thds = [thd_dbc(run["speaker"], run["cycles"]) for run in runs]
+        expected = 10 ** (TONE_LEVEL_DBFS / 20) * VREF * DAC_TO_SPEAKER
+        print(f"model: chopped gain {gain_model:.4f} dB, bank code {noisy['bank']} after calibration")
+        print(f"model: tone {noisy['frequency']:.2f} Hz, {amplitude(noisy['speaker'], noisy['cycles']):.5f} V at the speaker "
+              f"against {expected:.5f} V, modulator alone {dsm.sqnr_db(noisy['codes'], noisy['cycles']):.2f} dB")
+        print(f"model: one record of {RECORD + LEAD} frames ran in {noisy['seconds']:.2f} s")
+        print("model: SINAD " + ", ".join(f"{sinad_db(run['speaker'], run['cycles']):.2f}" for run in runs) +
+              " dB and THD " + ", ".join(f"{value:.2f}" for value in thds) + " dBc for the array's seeds " +
+              ", ".join(str(seed) for seed in ARRAY_SEEDS))
+        print(f"snr_db = {snr:.3f}")
+        print(f"gain_delta_db = {gain_model - blocks['gain']:.4f}")
+        print(f"thd_dbc = {max(thds):.3f}")
     except (ModelError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-
-    snr = snr_db(noisy["speaker"], noisy["cycles"])
-    thds = [thd_dbc(run["speaker"], run["cycles"]) for run in quiet_runs]
-    expected = 10 ** (TONE_LEVEL_DBFS / 20) * VREF * DAC_TO_SPEAKER
-    print(f"model: chopped gain {gain_model:.4f} dB, bank code {noisy['bank']} after calibration")
-    print(f"model: tone {noisy['frequency']:.2f} Hz, {amplitude(noisy['speaker'], noisy['cycles']):.5f} V at the speaker "
-          f"against {expected:.5f} V, modulator alone {dsm.sqnr_db(noisy['codes'], noisy['cycles']):.2f} dB")
-    print(f"model: one record of {RECORD + LEAD} frames ran in {noisy['seconds']:.2f} s")
-    print("model: THD of the array draws " + ", ".join(f"{value:.2f}" for value in thds[:-1]) +
-          f" dBc, and {thds[-1]:.2f} dBc without noise")
-    print(f"snr_db = {snr:.3f}")
-    print(f"gain_delta_db = {gain_model - blocks['gain']:.4f}")
-    print(f"thd_dbc = {max(thds[:-1]):.3f}")
     return 0
 
 

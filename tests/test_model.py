@@ -8,7 +8,9 @@ from inucap import loop, model, model_loop
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = 4096
-CYCLES = 11
+CYCLES = 101
+RATE = SIZE * 40.0
+WIDE = (0, RATE / 2)
 
 
 def tone(amplitude, cycles=CYCLES, size=SIZE, phase=0.3):
@@ -18,29 +20,39 @@ def tone(amplitude, cycles=CYCLES, size=SIZE, phase=0.3):
 
 def test_snr_of_a_known_spur_and_harmonics_left_out():
     # a spur 60 dB down in the band, and a second harmonic only 40 dB down, which SNR leaves to THD
-    record = tone(1.0) + tone(1e-3, cycles=17, phase=1.0) + tone(1e-2, cycles=2 * CYCLES)
-    assert model.snr_db(record, CYCLES, sample_rate=SIZE * 40.0, band=(0, SIZE * 40.0 / 2)) == pytest.approx(60.0, abs=0.01)
-    assert model.sinad_db(record, CYCLES, sample_rate=SIZE * 40.0, band=(0, SIZE * 40.0 / 2)) == pytest.approx(
+    record = tone(1.0) + tone(1e-3, cycles=150, phase=1.0) + tone(1e-2, cycles=2 * CYCLES)
+    assert model.snr_db(record, CYCLES, sample_rate=RATE, band=WIDE) == pytest.approx(60.0, abs=0.01)
+    assert model.sinad_db(record, CYCLES, sample_rate=RATE, band=WIDE) == pytest.approx(
         -10 * math.log10(1e-6 + 1e-4), abs=0.01)
 
 
+def test_snr_is_not_spoiled_by_noise_out_of_band():
+    # band-limited noise from 40 to 60 kHz, cut from a longer run, leaks 5 dB into the band through a
+    # rectangular window
+    rng = np.random.default_rng(5)
+    longer = 8 * SIZE
+    spectrum = np.fft.rfft(rng.normal(0, 1, longer))
+    frequency = np.fft.rfftfreq(longer, 1 / RATE)
+    spectrum[(frequency < 40e3) | (frequency > 60e3)] = 0
+    out_of_band = np.fft.irfft(spectrum, longer)[:SIZE]
+    record = tone(1.0) + 0.01 * out_of_band / np.std(out_of_band) + tone(1e-4, cycles=150)
+    assert model.snr_db(record, CYCLES, sample_rate=RATE, band=(20, 20e3)) == pytest.approx(80.0, abs=0.1)
+
+
 def test_snr_counts_only_the_band():
-    record = tone(1.0) + tone(1e-3, cycles=17) + tone(1e-1, cycles=1500)
-    rate = SIZE * 1000.0
-    assert model.snr_db(record, CYCLES, sample_rate=rate, band=(20, 20e3)) == pytest.approx(60.0, abs=0.01)
+    record = tone(1.0) + tone(1e-3, cycles=150) + tone(1e-1, cycles=1500)
+    assert model.snr_db(record, CYCLES, sample_rate=RATE, band=(0, 1000 * 40.0)) == pytest.approx(60.0, abs=0.01)
 
 
 def test_thd_of_known_harmonics():
-    record = tone(2.0) + tone(2e-3, cycles=2 * CYCLES) + tone(2e-4, cycles=3 * CYCLES, phase=2.0) + tone(1e-2, cycles=17)
+    record = tone(2.0) + tone(2e-3, cycles=2 * CYCLES) + tone(2e-4, cycles=3 * CYCLES, phase=2.0) + tone(1e-2, cycles=150)
     expected = 10 * math.log10((1e-3) ** 2 + (1e-4) ** 2)
-    assert model.thd_dbc(record, CYCLES, sample_rate=SIZE * 40.0, band=(0, SIZE * 20.0)) == pytest.approx(expected, abs=0.01)
+    assert model.thd_dbc(record, CYCLES, sample_rate=RATE, band=WIDE) == pytest.approx(expected, abs=0.01)
 
 
 def test_thd_stops_at_the_band_edge():
     record = tone(1.0) + tone(1e-3, cycles=2 * CYCLES) + tone(1e-1, cycles=5 * CYCLES)
-    rate = SIZE * 1.0
-    edge = 4.5 * CYCLES
-    assert model.thd_dbc(record, CYCLES, sample_rate=rate, band=(0, edge)) == pytest.approx(-60.0, abs=0.01)
+    assert model.thd_dbc(record, CYCLES, sample_rate=SIZE * 1.0, band=(0, 4.5 * CYCLES)) == pytest.approx(-60.0, abs=0.01)
 
 
 def test_amplitude_of_a_tone():
