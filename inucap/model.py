@@ -393,7 +393,9 @@ def main(argv=None):
         snr = snr_db(noisy["speaker"], noisy["cycles"])
         thds = [thd_dbc(run["speaker"], run["cycles"]) for run in runs]
         expected = 10 ** (TONE_LEVEL_DBFS / 20) * VREF * DAC_TO_SPEAKER
-        print(f"model: chopped gain {gain_model:.4f} dB, bank code {noisy['bank']} after calibration")
+        tau = blocks["integrator"]["tau_fixed"] + blocks["integrator"]["tau_step"] * noisy["bank"]
+        print(f"model: chopped gain {gain_model:.4f} dB, bank code {noisy['bank']} after calibration, "
+              f"{1e6 * tau:.4f} us through R_in")
         print(f"model: tone {noisy['frequency']:.2f} Hz, {amplitude(noisy['speaker'], noisy['cycles']):.5f} V at the speaker "
               f"against {expected:.5f} V, modulator alone {dsm.sqnr_db(noisy['codes'], noisy['cycles']):.2f} dB")
         print(f"model: one record of {RECORD + LEAD} frames ran in {noisy['seconds']:.2f} s")

@@ -47,3 +47,27 @@ The defaults let the model run alone. The model bench replaces every one of them
 a block simulation at its corner, and the values it used are in model_values.svh of each run folder.
 model_tb.sv is the testbench of the bench and of the long-record targets (make model-linearity,
 model-spectrum and model-cal-spread).
+
+## Results
+
+Every figure below comes from the model, with its parameters from block simulations of the
+schematics and of the extracted array (`signoff sim signoff/inucap.toml model`, and the make targets
+on the parameters of its tt run). One closed-loop record of 38768 frames runs in 2.4 to 3.6 s, and the
+bench takes about 7.5 minutes a corner on three cores, most of it in the transistor gain and noise decks.
+
+| figure | limit | tt | ss_cold |
+|---|---|---|---|
+| SNR, -1 dBFS at 1007.8 Hz, 20 Hz to 20 kHz | 100 dB at least | 83.55 | 84.78 |
+| chopped gain, model minus transistors | +-0.1 dB | -0.0386 | -0.0526 |
+| THD, worst of three seeds of the array (stretch row) | -80 dBc at most | -74.79 | -75.84 |
+| chopped gain of the model | | 17.873 dB | 17.871 dB |
+| bank code and time constant after calibration | | 6, 1.967 us | 2, 1.952 us |
+
+The SNR and THD are set by the weights of the drawn DAC's bits, which carry the capacitance of their
+tracks (design notes). `make model-linearity` gives, at tt, an SNR that follows the level from
+28.9 dB at -60 dBFS to 83.6 dB at -0.5 dBFS, so the noise floor lies near -85 dBFS at every level,
+with THD of -38.5 dBc at -60 dBFS and -80.5 dBc at -0.5 dBFS. `make model-spectrum` gives -1 dBFS
+tones at 10.0, 15.0 and 19.96 kHz a gain error of -0.003, -0.007 and -0.009 dB against 255/128 and
+an SNR of 82.7 to 83.0 dB. `make model-cal-spread` calibrates R x C from 0.70 to 1.35 of its value at
+tt in steps of 0.05 and ends within -1.86 and +3.03 % of 2.00 us at every step, with code 15 at 0.70
+and code 1 at 1.35.
