@@ -75,6 +75,13 @@ def spectrum(values, cycles, sample_rate=FRAME_RATE):
     return power, frequency
 
 
+def write_spectrum(values, cycles, path, sample_rate=FRAME_RATE):
+    """Spectrum against the tone's peak bin in dB, for the datasheet."""
+    power, frequency = spectrum(values, cycles, sample_rate)
+    relative = 10 * np.log10(np.maximum(power, 1e-300) / power[cycles])
+    np.savetxt(path, np.column_stack([frequency, relative]), fmt="%.6e", header="frequency db_to_tone", comments="")
+
+
 def _lobe(index, size):
     return slice(max(index - GUARD, 0), min(index + GUARD + 1, size))
 
@@ -402,6 +409,7 @@ def main(argv=None):
         print("model: SINAD " + ", ".join(f"{sinad_db(run['speaker'], run['cycles']):.2f}" for run in runs) +
               " dB and THD " + ", ".join(f"{value:.2f}" for value in thds) + " dBc for the array's seeds " +
               ", ".join(str(seed) for seed in ARRAY_SEEDS))
+        write_spectrum(noisy["speaker"], noisy["cycles"], folder / "model_spectrum.dat")
         print(f"snr_db = {snr:.3f}")
         print(f"gain_delta_db = {gain_model - blocks['gain']:.4f}")
         print(f"thd_dbc = {max(thds):.3f}")
