@@ -4,9 +4,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches clean
+.PHONY: all netlists rtl codes logic layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches clean
 
-all: netlists rtl codes layout
+all: netlists rtl codes logic layout
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
@@ -31,6 +31,20 @@ codes: $(CODE_FILES)
 
 $(CODE_FILES) &: benches/codes.py inucap/dsm.py
 	PYTHONPATH=. $(PYTHON) benches/codes.py $(BUILD)/codes
+
+# the logic synthesized onto the kit's cells at tt, as a SPICE subcircuit for the whole testbench's power
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+logic: $(BUILD)/logic/inucap_logic.spice
+
+$(BUILD)/logic/inucap_logic.json: rtl/inucap_logic.sv logic/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) RTL=rtl/inucap_logic.sv OUT=$(@D) yosys -q -l $(@D)/synth.log -c logic/synth.tcl
+	@test -s $@
+
+$(BUILD)/logic/inucap_logic.spice: $(BUILD)/logic/inucap_logic.json inucap/logic_netlist.py
+	$(PYTHON) -m inucap.logic_netlist $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
 layout: $(BUILD)/layout/cdac_array.gds
 

@@ -14,11 +14,11 @@
 .param f_pwm=4.992e6 triangle_peak=1
 * edges of about 1 ns against the triangle's 20 mV/ns
 .param edge=0.01
-.param f_lowpass=45e3 f_inner=1.2e6
-.param b0=1.3 f_zero=105e3 q_zero=1 tau_ip=2e-6
+.param f_lowpass=42e3 f_inner=1.2e6
+.param b0=1.45 f_zero=80e3 q_zero=0.85 tau_ip=2e-6
 * a0 is b0 plus the inner loop's DC gain of one from its input to the speaker, so the second integrator holds
 * no DC. The low-pass senses the bridge after the switches, so their resistance does not enter.
-.param a0={b0+1} f_direct=100e3 q_direct=0.707
+.param a0={b0+1} f_direct=110e3 q_direct=0.80
 .param w_direct={2*3.14159265359*f_direct}
 .param k_ip={4*64/65/tau_ip}
 .param a1={b0*2*3.14159265359*f_zero/(q_zero*k_ip)}

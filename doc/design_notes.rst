@@ -10,12 +10,12 @@ Class-D loop of the testbench
 The testbench closes the class-D loop around the IP with the dual-loop scheme of "A -121.5-dB THD
 Class-D Audio Amplifier With 49-dB LC Filter Nonlinearity Suppression" (IEEE JSSC, vol. 57, no. 4,
 2022), Sections II-A and II-B. The IP is H(s) = 4 (64/65) / (s tau) from the speaker to vint. The
-testbench adds a second integrator with a feedforward (outer zeros at 105 kHz, Q 1), an inner loop
+testbench adds a second integrator with a feedforward (outer zeros at 80 kHz, Q 0.85), an inner loop
 of 1.2 MHz bandwidth around the three-level PWM at 4.992 MHz whose RC low-pass has its corner at
-45 kHz, the speaker fed into the inner loop's input (b0 = 1.3), and the DAC input fed forward into
-the same node (a0 = 2.3 through a 100 kHz low-pass). The table gives the loop gain broken at the
-speaker, from the linear equations in inucap/loop.py (`python3 -m inucap.loop`, model, no
-transistors), which also draws doc/loop_gain.png.
+42 kHz, the speaker fed into the inner loop's input (b0 = 1.45), and the DAC input fed forward into
+the same node (a0 = 2.45 through a 110 kHz low-pass of Q 0.8). The table gives the loop gain broken
+at the speaker, from the linear equations in inucap/loop.py (`python3 -m inucap.loop`, model, no
+transistors), which also draws doc/loop_gain.png. The LC filter is varied by its capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -26,36 +26,53 @@ transistors), which also draws doc/loop_gain.png.
      - phase margin
      - gain margin
      - gain at 20 kHz
+     - step overshoot
    * - nominal (87.6 kHz)
-     - 2.00 us
-     - 233.9 kHz
-     - 49.8 deg
-     - 21.3 dB
-     - 32.1 dB
-   * - nominal
-     - 1.88 / 2.12 us
-     - 234.6 / 233.4 kHz
-     - 47.9 / 51.5 deg
-     - 21.3 dB
-     - 32.7 / 31.6 dB
+     - 1.88 to 2.12 us
+     - 283 kHz
+     - 55.8 to 58.2 deg
+     - 19.8 dB
+     - 27.9 to 29.0 dB
+     - 80 %
    * - -30 %
      - 1.88 to 2.12 us
-     - 126 to 131 kHz
-     - 5.8 to 9.6 deg
-     - 27.4 dB
-     - 32.1 to 33.2 dB
+     - 150 to 152 kHz
+     - 33.1 to 37.0 deg
+     - 25.9 dB, 10.2 dB down
+     - 28.4 to 29.5 dB
+     - 114 to 115 %
    * - +30 %
      - 1.88 to 2.12 us
-     - 385 kHz
-     - 58.4 to 60.4 deg
-     - 16.9 dB
-     - 31.4 to 32.5 dB
+     - 459 kHz
+     - 59.2 to 60.6 deg
+     - 15.4 dB
+     - 27.7 to 28.8 dB
+     - 63 to 64 %
 
-The loop is stable in every case, but at f_LC - 30 % a loss of only 1.1 to 1.8 dB of loop gain
-makes it unstable. There, with an ideal stand-in for the IP in ngspice, a -1 dBFS tone near 20 kHz
-saturates the PWM and the loop runs away, with or without the a0 path. The whole and tone benches
-use the nominal LC. With the nominal LC and the ideal IP the model gives +0.004 dB against 255/128
-at 19.948 kHz and 0.76 V of vint, and a DC step settles to 0.1 % in 16 to 18 frames.
+At f_LC - 30 % and the short time constant the loop is conditionally stable, and a loss of 10.2 dB
+of loop gain would make it unstable. The loop gain is 87 to 90 dB at 1 kHz in every case.
+
+The first loop placed its outer zeros at 105 kHz (Q 1) with b0 = 1.3 and the low-pass corner at
+45 kHz. At f_LC - 30 % it crossed over at 126 to 131 kHz with only 5.8 to 9.6 degrees of margin, where
+a loss of 1.1 to 1.8 dB of loop gain made it unstable, and a small DAC step overshot by 93 % at the
+nominal LC and by 137 % at f_LC - 30 %, where it took 163 to 244 frames to settle to 0.1 %. The zeros
+now sit lower, with a lower Q, and the larger b0 and the lower low-pass corner add gain and phase lead
+above the LC resonance, so the crossover at f_LC - 30 % moves up to 151 kHz.
+
+The overshoot is still 64 to 115 %, against 20 % wanted. The outer loop has two integrators, so the
+area of the speaker's error after a step is zero, and the slow rise through the LC filter must be paid
+back as overshoot. A small overshoot needs a fast, exact feedforward or a faster loop, and both put
+the DAC's shaped noise into the PWM input. The -1 dBFS tone near 20 kHz of the tone testbench already
+needs 0.98 V of the triangle's 1 V. Random searches of the linear model over b0, the low-pass corner,
+the zeros and the feedforward filter (a second-order low-pass, also with a lead-lag or a separate
+low-pass on the b0 part), whose scripts are not kept, found no loop with at least 30 degrees of margin
+and the tone's headroom that comes near 20 % of overshoot. The loop chosen keeps the tone's headroom
+and settles a DC step to 0.1 % in 16.4 to 16.9 frames at the nominal LC (31.6 to 33.4 frames at
+f_LC - 30 %).
+
+With the nominal LC and an ideal IP the model gives -0.012 dB against 255/128 at 19.948 kHz, 0.90 V
+of vint and 0.983 V at the PWM input for the -1 dBFS tone. The whole and tone testbenches use the
+nominal LC.
 
 Switches near mid-supply
 ------------------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of the plan against the
 specification followed (S1, S2). A review of the first circuit that closed its loop, of its
-netlists, testbenches and waveforms, gave R11 to R16. Each entry below is a failing case that held
+netlists, testbenches and waveforms, gave R11 to R17. Each entry below is a failing case that held
 for the plan or that circuit, with the fix that the design carries and the bench or test that
 covers it.
 
@@ -166,6 +166,18 @@ covers it.
      - The power row added 20 uA x avdd for the bias pins on top of the supply current that already
        carried them, and the logic, which runs in d_cosim, draws no supply.
      - minor
-     - Each supply and bias pin is counted once. The logic's power waits for its synthesized
-       netlist, and the row's reason says so.
-     - whole.power_mw at tt; logic-power in signoff/pending
+     - Each supply and bias pin is counted once. The logic is synthesized onto sky130_fd_sc_hd at
+       tt, and a copy of it at transistor level runs six frames inside the power window from a
+       supply of its own, whose average over three of them is added to the row.
+     - whole.power_mw at tt
+   * - R17
+     - The testbench's class-D loop had 5.8 to 9.6 degrees of margin at f_LC - 30 %, where a loss
+       of 1.1 to 1.8 dB of loop gain made it unstable, and a small DAC step overshot by 93 % at the
+       nominal LC and 137 % at f_LC - 30 %, so closed-loop rows could read loop ringing.
+     - serious
+     - The outer zeros moved from 105 kHz (Q 1) to 80 kHz (Q 0.85), b0 from 1.3 to 1.45, the
+       low-pass corner from 45 to 42 kHz and the a0 filter to 110 kHz (Q 0.8): 33.1 degrees or more
+       at f_LC +-30 % and tau +-6 %, 28 dB of loop gain at 20 kHz. The overshoot is still 64 to
+       115 %, because a loop with less leaves the PWM no headroom for the -1 dBFS tone near 20 kHz.
+     - tests/test_loop.py (margins across the LC spread, the deck against the model; the overshoot
+       case is a listed miss); whole and tone at tt with the new loop

@@ -38,13 +38,13 @@ class LoopParameters:
     supply: float = 3.6
     triangle_peak: float = 1.0
     pwm_frequency: float = 4.992e6
-    lowpass_frequency: float = 45e3
+    lowpass_frequency: float = 42e3
     inner_bandwidth: float = 1.2e6
-    b0: float = 1.3
-    input_filter_frequency: float = 100e3
-    input_filter_q: float = 0.707
-    zero_frequency: float = 105e3
-    zero_q: float = 1.0
+    b0: float = 1.45
+    input_filter_frequency: float = 110e3
+    input_filter_q: float = 0.80
+    zero_frequency: float = 80e3
+    zero_q: float = 0.85
     tau_design: float = TAU
     inductance: float = 3.3e-6
     capacitance: float = 1e-6
@@ -312,6 +312,15 @@ def settling_frames(loop, tolerance=1e-3, span=400e-6):
     return time[outside[-1] + 1] * dsm.SAMPLE_RATE
 
 
+def overshoot(loop, span=60e-6):
+    """Peak of the speaker over its target after a DAC step, less one; zero for a response that never passes it."""
+    time = np.arange(0, span, 1 / (64 * dsm.SAMPLE_RATE))
+    response = np.asarray(loop.step_response(time), dtype=float)
+    if response.size == 0 or not np.all(np.isfinite(response)):
+        raise ValueError("the step response is empty or not finite")
+    return max(float(np.max(response)) - 1.0, 0.0)
+
+
 def tone_codes(level_dbfs, periods, frames, repeats, seed=1):
     """DSM codes of a sine of periods cycles in frames, repeated, and its frequency."""
     n = np.arange(frames * repeats)
@@ -399,13 +408,15 @@ def main(argv=None):
           f"{params.input_filter_q:.3f}, speaker over 255/128 V_dac, and peaks at -1 dBFS {TONE_FREQUENCY:.0f} Hz "
           "from DSM codes (seed 1, no PWM ripple)")
     print(f"{'f_LC':>8} {'tau':>8} {'1 kHz':>9} {TONE_FREQUENCY / 1e3:7.3f}kHz {'vint peak':>10} "
-          f"{'PWM input peak':>15} {'headroom':>9} {'step to 0.1 %':>14}")
+          f"{'PWM input peak':>15} {'headroom':>9} {'step to 0.1 %':>14} {'overshoot':>10}")
     for lc_scale, tau, result in corner_cases():
         swing = swing_at_level(-1, params=params, tau=tau, lc_scale=lc_scale)
-        frames = settling_frames(LinearLoop(params, tau, lc_scale))
+        model = LinearLoop(params, tau, lc_scale)
+        frames = settling_frames(model)
         print(f"{lc_scale * 100:7.0f}% {tau * 1e6:6.2f}us {result['error_1k_db']:+7.3f}dB "
               f"{result['error_tone_db']:+8.3f}dB {swing['vint_peak_v']:9.2f}V "
-              f"{swing['modulation_peak_v']:14.3f}V {swing['headroom_v']:+8.3f}V {frames:7.1f} frames")
+              f"{swing['modulation_peak_v']:14.3f}V {swing['headroom_v']:+8.3f}V {frames:7.1f} frames "
+              f"{overshoot(model) * 100:8.0f} %")
     swing = swing_at_level(-1, periods=1, frames=768, params=params)
     print(f"nominal at -1 dBFS {swing['frequency_hz']:.0f} Hz: vint peak {swing['vint_peak_v']:.2f} V, "
           f"PWM input peak {swing['modulation_peak_v']:.3f} V")

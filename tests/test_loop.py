@@ -50,12 +50,33 @@ def test_margins_reject_a_gain_that_never_falls_through_one():
 
 def test_nominal_loop():
     result = loop.analyse()
-    assert 190e3 < result["crossover_hz"] < 260e3
-    assert 45 < result["phase_margin_deg"] < 55
+    assert 250e3 < result["crossover_hz"] < 320e3
+    assert 52 < result["phase_margin_deg"] < 62
     assert result["gain_margin_db"] > 15
     assert result["gain_reduction_margin_db"] == math.inf
-    assert result["gain_20k_db"] > 30
+    assert result["gain_20k_db"] > 27
     assert result["stable"]
+
+
+def test_margin_across_the_lc_spread():
+    margins = {(lc_scale, tau): result["phase_margin_deg"] for lc_scale, tau, result in loop.corner_cases()}
+    assert min(margins.values()) > 30
+    assert min(margins, key=margins.get)[0] == pytest.approx(1 - loop.LC_SPREAD)
+    for lc_scale, tau, result in loop.corner_cases():
+        assert result["gain_margin_db"] > 10, (lc_scale, tau)
+        assert result["gain_20k_db"] > 27, (lc_scale, tau)
+
+
+@pytest.mark.xfail(strict=True, reason="the step overshoots by 64 to 115 % across the LC spread; a loop that "
+                   "keeps 20 % leaves the PWM no headroom for the -1 dBFS tone near 20 kHz (design notes)")
+def test_step_overshoot_across_the_lc_spread():
+    for lc_scale in (1.0, 1 - loop.LC_SPREAD, 1 + loop.LC_SPREAD):
+        assert loop.overshoot(loop.LinearLoop(lc_scale=lc_scale)) <= 0.2, lc_scale
+
+
+def test_pwm_headroom_of_the_tone_at_nominal():
+    for tau_scale in (1.0, 1 - loop.TAU_SPREAD, 1 + loop.TAU_SPREAD):
+        assert loop.swing_at_level(-1, tau=loop.TAU * tau_scale)["headroom_v"] > 0, tau_scale
 
 
 def test_swapped_ip_sign_is_caught():
@@ -86,11 +107,11 @@ def test_dc_response_to_a_constant_code():
 
 def test_a0_alone_brings_the_speaker_to_its_target_at_dc():
     model = loop.LinearLoop()
-    assert loop.NOMINAL.input_gain == pytest.approx(2.3)
+    assert loop.NOMINAL.input_gain == pytest.approx(2.45)
     assert model.direct_gain(0.01) == pytest.approx(1.0, abs=1e-6)
-    # second-order Butterworth: -90 degrees and a gain of Q at its corner
-    corner = model.input_filter(100e3)
-    assert abs(corner) == pytest.approx(2.3 * 0.707, rel=1e-3)
+    # second-order low-pass: -90 degrees and a gain of Q at its corner
+    corner = model.input_filter(110e3)
+    assert abs(corner) == pytest.approx(2.45 * 0.8, rel=1e-3)
     assert np.degrees(np.angle(corner)) == pytest.approx(-90, abs=0.1)
 
 
@@ -100,12 +121,12 @@ def test_a0_flattens_the_tone():
     assert abs(20 * np.log10(abs(model.closed_loop_gain(loop.TONE_FREQUENCY)))) < 0.02
     assert model.stable()
 
-    # without a0 the loop reads about +0.5 dB at the tone
+    # without a0 the loop reads about +0.78 dB at the tone
     model.set_input_path([0.0], [1.0])
-    assert 20 * np.log10(abs(model.closed_loop_gain(loop.TONE_FREQUENCY))) == pytest.approx(0.50, abs=0.05)
+    assert 20 * np.log10(abs(model.closed_loop_gain(loop.TONE_FREQUENCY))) == pytest.approx(0.78, abs=0.05)
 
 
-@pytest.mark.parametrize("scale, error_db", [(2, -0.51), (-1, 0.97), (0.5, 0.25)])
+@pytest.mark.parametrize("scale, error_db", [(2, -0.85), (-1, 1.52), (0.5, 0.39)])
 def test_a_wrong_a0_moves_the_tone(scale, error_db):
     model = loop.LinearLoop()
     model.set_input_path(scale * model.input_num, model.input_den)
@@ -118,6 +139,26 @@ def test_swing_of_the_tone_at_nominal():
     assert swing["frequency_hz"] == pytest.approx(loop.TONE_FREQUENCY)
     assert 0.4 < swing["vint_peak_v"] < 1.0
     assert 0 < swing["headroom_v"] < 0.1
+
+
+def test_overshoot_of_known_responses():
+    class Response:
+        def __init__(self, function):
+            self.function = function
+
+        def step_response(self, time):
+            return self.function(np.asarray(time))
+
+    # second order, damping 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
+    zeta, natural = 0.5, 2 * np.pi * 100e3
+    damped = natural * np.sqrt(1 - zeta**2)
+    second = Response(lambda t: 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta**2)
+                                                                  * np.sin(damped * t)))
+    assert loop.overshoot(second) == pytest.approx(0.163, abs=0.002)
+    assert loop.overshoot(Response(lambda t: 1 - np.exp(-t / 1e-6))) == 0
+    assert loop.overshoot(Response(lambda t: 2 - np.exp(-t / 1e-6))) == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(ValueError, match="not finite"):
+        loop.overshoot(Response(lambda t: np.full(t.shape, np.nan)))
 
 
 def test_settling_of_a_known_first_order_loop():
