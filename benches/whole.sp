@@ -3,7 +3,6 @@
 .include ../spice/inucap_core.spice
 .include classd_loop.spice
 .include ../build/codes/whole.spice
-.include ../build/logic/inucap_logic.spice
 
 .param tm = {1 / 49.92e6}
 .param tf = {65 * tm}
@@ -31,16 +30,6 @@
 .csparam whole_code_step = {whole_code_step}
 .csparam vdd_level = {vdd}
 
-* copy of the logic at transistor level, clocked from the first mclk edge half a frame into the power window
-* for six of its frames; frame f of it starts on its edge 1 + 65 f. Its power is averaged over frames 3 to 5,
-* the first whose DAC bits follow the code, from a quarter mclk ahead of their first edges.
-.param copy_frames = 6
-.param t_copy = {(floor((t_rst + (frame_low + 0.5) * tf) / tm) + 0.5) * tm}
-.param copy_from = {t_copy + (1 + 3 * 65 - 0.25) * tm}
-.param copy_to = {t_copy + (1 + copy_frames * 65 - 0.25) * tm}
-.csparam copy_from = {copy_from}
-.csparam copy_to = {copy_to}
-
 .include closed_loop.spice
 * the logic answers 12 ns after its clock edge, longer than the largest time step of 10 ns, because Icarus
 * cannot go back to a time that ngspice later rejects
@@ -52,80 +41,6 @@
 ven loop_en_src 0 pwl(0 0 {t_rst + (frame_loop + 0.05) * tf} 0 {t_rst + (frame_loop + 0.05) * tf + 2u} 1)
 * vint_p - vint_n falls while the speaker lies below its target, because the integrator inverts
 xloop vint_p vint_n outp outn loop_en_src dac classd_loop polarity=-1
-
-* synthesized logic at transistor level, on its own supply
-* it sits in reset with its clock stopped outside its frames, so that its thousands of devices cost few time
-* steps. Its clock edges line up with those of the logic in d_cosim, and its code is the one that the DAC
-* shows, which changes 12 ns after an mclk edge.
-vlogic lvdd_src 0 pwl(0 0 {ramp_end} {vdd})
-rlogic lvdd_src lvdd 0.5
-vlclk lclk_src 0 pulse(0 {vdd} {t_copy - edge / 2} {edge} {edge} {tm / 2 - edge} {tm} {copy_frames * 65 + 2})
-rlclk lclk_src lclk 50
-vlrst lrst_src 0 pwl(0 0 {t_copy - tm} 0 {t_copy - tm + edge} {vdd})
-rlrst lrst_src lrst 50
-blcode7 lcode7_src 0 v = {vdd} * v(code7)
-blcode6 lcode6_src 0 v = {vdd} * v(code6)
-blcode5 lcode5_src 0 v = {vdd} * v(code5)
-blcode4 lcode4_src 0 v = {vdd} * v(code4)
-blcode3 lcode3_src 0 v = {vdd} * v(code3)
-blcode2 lcode2_src 0 v = {vdd} * v(code2)
-blcode1 lcode1_src 0 v = {vdd} * v(code1)
-blcode0 lcode0_src 0 v = {vdd} * v(code0)
-rlcode7 lcode7_src lcode7 50
-rlcode6 lcode6_src lcode6 50
-rlcode5 lcode5_src lcode5 50
-rlcode4 lcode4_src lcode4 50
-rlcode3 lcode3_src lcode3 50
-rlcode2 lcode2_src lcode2 50
-rlcode1 lcode1_src lcode1 50
-rlcode0 lcode0_src lcode0 50
-blcmp lcmp_src 0 v = v(cmp_out)
-rlcmp lcmp_src lcmp 50
-xlogic lclk lrst lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 lcmp
-+ lq_dac_p7 lq_dac_p6 lq_dac_p5 lq_dac_p4 lq_dac_p3 lq_dac_p2 lq_dac_p1 lq_dac_p0
-+ lq_dac_n7 lq_dac_n6 lq_dac_n5 lq_dac_n4 lq_dac_n3 lq_dac_n2 lq_dac_n1 lq_dac_n0
-+ lq_chop lq_och_a lq_och_b lq_sum_reset lq_va_reset lq_cal_en lq_ramp_en lq_int_reset lq_int_preset
-+ lq_bank3 lq_bank2 lq_bank1 lq_bank0 lq_cmp_clk lq_cal_done lvdd 0 inucap_logic
-
-* each output drives the wire and the buffer input that the real one drives; the buffers run from a supply
-* of their own, because the core's supply already carries the real buffers
-vlload lload 0 pwl(0 0 {ramp_end} {vdd})
-.subckt logic_load in vdd_load
-xwire in at wire
-xbuffer at 0 0 vdd_load vdd_load out sky130_fd_sc_hd__buf_2
-.ends
-xll1 lq_dac_p7 lload logic_load
-xll2 lq_dac_p6 lload logic_load
-xll3 lq_dac_p5 lload logic_load
-xll4 lq_dac_p4 lload logic_load
-xll5 lq_dac_p3 lload logic_load
-xll6 lq_dac_p2 lload logic_load
-xll7 lq_dac_p1 lload logic_load
-xll8 lq_dac_p0 lload logic_load
-xll9 lq_dac_n7 lload logic_load
-xll10 lq_dac_n6 lload logic_load
-xll11 lq_dac_n5 lload logic_load
-xll12 lq_dac_n4 lload logic_load
-xll13 lq_dac_n3 lload logic_load
-xll14 lq_dac_n2 lload logic_load
-xll15 lq_dac_n1 lload logic_load
-xll16 lq_dac_n0 lload logic_load
-xll17 lq_chop lload logic_load
-xll18 lq_och_a lload logic_load
-xll19 lq_och_b lload logic_load
-xll20 lq_sum_reset lload logic_load
-xll21 lq_va_reset lload logic_load
-xll22 lq_cal_en lload logic_load
-xll23 lq_ramp_en lload logic_load
-xll24 lq_int_reset lload logic_load
-xll25 lq_int_preset lload logic_load
-xll26 lq_bank3 lload logic_load
-xll27 lq_bank2 lload logic_load
-xll28 lq_bank1 lload logic_load
-xll29 lq_bank0 lload logic_load
-xll30 lq_cmp_clk lload logic_load
-rlcal_done lq_cal_done 0 1meg
-blogic_power logic_power 0 v = v(lvdd) * (-i(vlogic))
 
 * observation
 bcm_spk cm_spk 0 v = (v(outp) + v(outn)) / 2
@@ -152,7 +67,7 @@ csum_dev sum_dev 0 1p
 bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i(vpvdd))
 
 .control
-save cm_spk spk demod vint va start_amp start_int sum_dev power logic_power lclk lq_chop lq_dac_p7 lq_int_reset xcore.bint_preset cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
+save cm_spk spk demod vint va start_amp start_int sum_dev power xcore.bint_preset cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
 * the run pauses five frames after reset, past the end of the start-up window (about 11.3 us)
 let t_pause = t_rst + 5 * tf
 stop at $&t_pause
@@ -207,10 +122,7 @@ meas tran spk_high avg v(spk) from = $&t_high to = $&high_to
 let step_gain_error_db = 20 * log10((spk_high - spk_low) / (whole_code_step * 2 * 1.8 / 128))
 
 meas tran power_avg avg v(power) from = $&t_low to = $&low_to
-* the copy runs inside the window, so its own average over whole frames of it is added
-meas tran logic_avg avg v(logic_power) from = $&copy_from to = $&copy_to
-let logic_uw = logic_avg * 1e6
-let power_mw = (power_avg + logic_avg) * 1e3
+let power_mw = power_avg * 1e3
 
 * unchopped part of V_A in closed loop, over whole chopper periods
 meas tran va_dc avg v(va) from = $&t_low to = $&low_to
@@ -233,9 +145,8 @@ meas tran bank0 find v(l_bank0) at = $&t_low
 let bank_code = (8 * bank3 + 4 * bank2 + 2 * bank1 + bank0) / vdd_level
 print bank_code
 print va_dc_mv
-print startup_us cal_time_us tau_error_pct step_gain_error_db logic_uw power_mw
+print startup_us cal_time_us tau_error_pct step_gain_error_db power_mw
 wrdata whole_waves.dat v(vint) v(va) v(spk) v(cm_spk) v(start_amp) v(start_int) v(sum_dev)
-wrdata whole_logic.dat v(logic_power) v(lclk) v(lq_chop) v(lq_dac_p7) v(lq_int_reset)
 .endc
 
 .end

@@ -72,7 +72,9 @@ f_LC - 30 %).
 
 With the nominal LC and an ideal IP the model gives -0.012 dB against 255/128 at 19.948 kHz, 0.90 V
 of vint and 0.983 V at the PWM input for the -1 dBFS tone. The whole and tone testbenches use the
-nominal LC.
+nominal LC. The tone testbench reads -0.024 dB with this loop (`signoff sim signoff/inucap.toml tone
+--corner tt`, schematic), and the speaker peaks at 5.0 V differential when the loop closes, 23 us into
+the run, before the record starts at 42.1 us.
 
 Switches near mid-supply
 ------------------------
@@ -497,3 +499,21 @@ patched copy, both 10.34 us), where a clean run covers its 90 us in 13 to 21; wh
 small was not traced. Four corners beside five other faults do not fit in 60 minutes. The open bias
 is now judged on the start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us
 after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.
+
+Logic at transistor level in the whole testbench
+------------------------------------------------
+
+The power row leaves out the logic, which runs in d_cosim without a supply. `make logic` synthesizes
+rtl/inucap_logic.sv with Yosys onto sky130_fd_sc_hd at tt (logic/synth.tcl, 200 cells of which 53
+are flip-flops, 2276 um2), and inucap/logic_netlist.py turns Yosys's netlist into
+build/logic/inucap_logic.spice, a subcircuit of the kit's cells with its own vdd and vss. In the first
+synthesis dfflibmap left every flip-flop with an enable and an asynchronous reset unmapped, and Yosys's
+check found outputs without a driver. dfflegalize now turns them into a multiplexer ahead of a plain
+flip-flop of the kit before the mapping.
+
+A copy of that subcircuit was placed in the whole testbench on a supply of its own, with its clock
+stopped outside six of its frames inside the power window. The copy holds about 2550 transistors
+against about 700 in the rest of the stage, and every one of them is evaluated at each time step of
+the whole run, clocked or not. With the copy the run at tt did not end within the bench's 40 minutes
+(`signoff sim signoff/inucap.toml whole --corner tt`), where it took 18.7 minutes without it, so the
+copy is not in the testbench and the logic's power is not yet measured.

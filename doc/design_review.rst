@@ -166,10 +166,9 @@ covers it.
      - The power row added 20 uA x avdd for the bias pins on top of the supply current that already
        carried them, and the logic, which runs in d_cosim, draws no supply.
      - minor
-     - Each supply and bias pin is counted once. The logic is synthesized onto sky130_fd_sc_hd at
-       tt, and a copy of it at transistor level runs six frames inside the power window from a
-       supply of its own, whose average over three of them is added to the row.
-     - whole.power_mw at tt
+     - Each supply and bias pin is counted once. The logic's power waits for its synthesized
+       netlist, and the row's reason says so.
+     - whole.power_mw at tt; logic-power in signoff/pending
    * - R17
      - The testbench's class-D loop had 5.8 to 9.6 degrees of margin at f_LC - 30 %, where a loss
        of 1.1 to 1.8 dB of loop gain made it unstable, and a small DAC step overshot by 93 % at the
@@ -180,4 +179,5 @@ covers it.
        at f_LC +-30 % and tau +-6 %, 28 dB of loop gain at 20 kHz. The overshoot is still 64 to
        115 %, because a loop with less leaves the PWM no headroom for the -1 dBFS tone near 20 kHz.
      - tests/test_loop.py (margins across the LC spread, the deck against the model; the overshoot
-       case is a listed miss); whole and tone at tt with the new loop
+       case is a listed miss); tone.gain_error_db at tt, -0.024 dB with the new loop. The whole
+       testbench has not yet been run to its end with it

@@ -395,7 +395,7 @@ def main(argv=None):
     print("linear model of benches/classd_loop.spice, loop broken at the speaker")
     print(f"inner loop bandwidth {params.inner_bandwidth / 1e6:.2f} MHz against f_PWM/pi "
           f"{params.pwm_frequency / math.pi / 1e6:.2f} MHz, low-pass corner {params.lowpass_frequency / 1e3:.0f} kHz")
-    print(f"outer zeros at {params.zero_frequency / 1e3:.0f} kHz with Q {params.zero_q:.1f}, b0 {params.b0:.2f}")
+    print(f"outer zeros at {params.zero_frequency / 1e3:.0f} kHz with Q {params.zero_q:.2f}, b0 {params.b0:.2f}")
     print(f"{'f_LC':>8} {'tau':>8} {'crossover':>10} {'phase margin':>13} {'gain margin':>12} "
           f"{'reduction':>10} {'gain 20 kHz':>12} {'stable':>7}")
     for lc_scale, tau, result in corner_cases():
