@@ -69,8 +69,10 @@ bpower power 0 v = v(avdd) * (-i(vavdd)) + v(vref) * (-i(vvref)) + v(pvdd) * (-i
 .control
 save cm_spk spk demod vint va start_amp start_int sum_dev power xcore.bint_preset cal_done xcore.bchop l_bank3 l_bank2 l_bank1 l_bank0
 * the run pauses five frames after reset, past the end of the start-up window (about 11.3 us)
+* stop at with a substituted vector fails to parse in ngspice 45 and the run would never pause, so the pause
+* is a condition, which holds at every later step and is deleted before the run resumes
 let t_pause = t_rst + 5 * tf
-stop at $&t_pause
+stop when time > $&t_pause
 tran 10n $&t_stop uic
 
 * start-up: the last moment after the supply ramp at which a common mode was off, judged until the
@@ -97,6 +99,7 @@ if amp_err_end > 0 or int_err_end > 0
   print startup_us
   quit
 end
+delete all
 resume
 
 meas tran t_done when v(cal_done) = 0.9 rise = 1

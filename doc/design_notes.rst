@@ -493,12 +493,18 @@ window, and ends there with the start-up figure alone when a common mode is stil
 resumes and gives the same figures as before (tt and ss_cold, `signoff sim signoff/inucap.toml whole`).
 The fault then runs in 18 minutes for tt and ss_hot side by side, and still reads 10.34 us.
 
-The next CI run, with that change, failed on the same time-out. With the fault planted, the 12.5 us
-up to the pause take 17 minutes a corner (ff_cold and ss_cold side by side, `signoff sim` of the
-patched copy, both 10.34 us), where a clean run covers its 90 us in 13 to 21; why those steps are so
-small was not traced. Four corners beside five other faults do not fit in 60 minutes. The open bias
-is now judged on the start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us
-after reset: 14.15 us at all four corners, 73 seconds for three corners side by side.
+The next CI run, with that change, failed on the same time-out. With the fault planted, a corner
+took 17 minutes (ff_cold and ss_cold side by side, `signoff sim` of the patched copy, both 10.34 us).
+Four corners beside five other faults do not fit in 60 minutes. The open bias is now judged on the
+start-up row without the class-D loop (startup_reset), whose bench ends 9.1 us after reset: 14.15 us
+at all four corners, 73 seconds for three corners side by side.
+
+The pause itself never worked. ngspice 45 rejects `stop at` with a substituted vector ("Syntax error
+parsing breakpoint specification" in every run's log), so each run went on to its end, and the
+17 minutes were a whole faulted run rather than 12.5 us. The deck now pauses with `stop when`, whose
+condition holds at every later step, and deletes it before it resumes. The log of the clean run at tt
+shows the pause, and its figures are those of the run before, except the step error, which moved with
+the class-D loop of R17 (`signoff sim signoff/inucap.toml whole --corner tt`).
 
 Routing of the logic against the first row's rail
 -------------------------------------------------
