@@ -529,13 +529,54 @@ Real-number model: linearity of the drawn DAC
 ---------------------------------------------
 
 The model bench reads every group of the drawn array from its extracted netlist
-(benches/model_array.sp). At tt each DAC bit carries 0.25 to 2.8 fF beyond its units from its
-bottom-plate track, the largest on bit 0 (4.3 to 5.3 % of a 54.04 fF unit), while bit 7 carries less
-than 0.5 fF either way. These are systematic weight errors of the 8-bit DAC, which the modulator's
-codes exercise at every level, and chopping does not remove them. With them the model gives 83.6 dB
-of SNR and THD of -74.8 to -78.4 dBc at tt over three seeds of the array, with or without the device
-noise. With exact binary weights and the same parameters otherwise it gives 109.3 dB of SNR with the
-device noise and 111.6 dB without, and THD of -115.6 dBc (`signoff sim signoff/inucap.toml model
---corner tt`, then the same records with the weights replaced). The fix lies in the array's layout,
-either units of the small bits trimmed by their track capacitance or tracks kept off the
-summing-node straps, or in dynamic element matching of the DAC, and it is not made yet.
+(`signoff sim signoff/inucap.toml model --corner tt`, benches/model_array.sp). In the first drawn
+array each DAC bit carried 0.25 to 2.8 fF beyond its units at tt, the largest on bit 0 (4.3 to 5.3 %
+of a 54.04 fF unit), while bit 7 carried less than 0.5 fF either way. These are systematic weight
+errors of the 8-bit DAC, which the modulator's codes exercise at every level, and chopping does not
+remove them. With them the model gave 83.55 dB of SNR, -0.0386 dB of gain against the transistors and
+THD of -74.8 to -78.4 dBc over three seeds of the array. With exact binary weights and the same
+parameters otherwise it gave 109.3 dB of SNR and -115.6 dBc of THD.
+
+Replacing the drawn weight of one bit at a time in those records shows that an error costs SNR
+mostly in the low bits, whose codes are close to white, and THD mostly in bits 3 to 6. Bit 0 alone
+held the SNR near 84 dB. The script of that study is not kept in the project, so its figures are not
+given here. The errors must stay near 0.1 fF on bits 0 to 2 and below about 0.3 fF on bits 3 to 6
+for 100 dB.
+
+The netlist of `signoff extract signoff/cdac_array.toml` shows where the extra capacitance sits.
+The table gives each bit's coupling onto its own summing node beyond as many units of bit 7, for
+the P and N summing nodes, in fF, after each change to layout/cdac_array.tcl. Attempts 1 to 3 were
+judged from the netlist alone, and the model bench ran on the first array and on attempt 4.
+
+=============================================== ========= ========= ========= ========= ========= ========= =========
+layout                                          bit 0     bit 1     bit 2     bit 3     bit 4     bit 5     bit 6
+=============================================== ========= ========= ========= ========= ========= ========= =========
+first array                                     2.40 2.76 0.69 0.76 0.21 0.24 0.82 0.82 1.16 1.06 1.17 1.11 0.38 0.51
+1: avss metal 3 under the summing-node spines   0.30 0.35 0.51 0.55 0.14 0.16 0.65 0.65 0.89 0.82 1.03 0.99 0.28 0.40
+2: and avss metal 2 over the gaps of columns    0.27 0.31 0.46 0.51 0.11 0.12 0.35 0.37 0.50 0.48 0.49 0.49 0.28 0.24
+3: and over the gaps of rows                    0.26 0.30 0.15 0.17 0.09 0.11 0.27 0.28 0.03 0.07 0.35 0.35 0.20 0.16
+4: spines 14 um out, tracks reordered           0.03 0.03 0.07 0.07 0.05 0.06 0.23 0.24 0.18 0.18 0.01 0.03 0.26 0.23
+=============================================== ========= ========= ========= ========= ========= ========= =========
+
+In the first array the bottom-plate spine of bit 0 ran 0.7 um beside the metal 4 spine of its
+summing node for about 96 um, and those of bits 1 and 2 next to it. Attempt 1 put an avss plate of
+metal 3 under each summing-node spine, 1.3 um wider than the spine on its outer side, and moved the
+bottom-plate spines 1.5 um farther out. Bits 1 and 3 to 5 kept most of their error, which sat in the
+tracks where no bottom plate covers them. Attempt 2 laid avss metal 2 over the tracks in every gap
+between columns, and attempt 3 also in every gap between rows, with a notch at each unit's stub,
+and extended the metal 3 plate to the array's edge. The third layout failed DRC there (capm.11 and
+capm.2b_a against the MIMs of column 0), so the plate now stops 1.26 um short of the bottom plates.
+
+Two more sources remained in attempt 3, both found by moving one feature at a time. The bottom-plate
+spines still coupled across the avss plate, by 0.25 fF on bit 0, and moved 14 um from the array
+instead of 6.5 um they couple less than 0.05 fF. The tracks beside the avss track under the strap
+(slots 2.85 and 4.9 um) coupled about 0.3 fF onto a bit with 16 or 32 units wherever they lay. Those
+two slots now carry C_FB and V_A, whose error sets the closed-loop gain and the array row and
+leaves the DAC's steps alone. Attempt 4 is the layout as drawn now, with the block 18 um wider.
+
+Attempt 4 gives, at tt, 104.46 dB of SNR, a gain of the model 0.0362 dB below the transistors and
+THD of -88.2, -85.3 and -83.7 dBc for seeds 1, 2 and 3 of the array (`signoff sim
+signoff/inucap.toml model --corner tt`). The THD now follows the mismatch of the units between
+seeds. The chopped gain reads 17.906 dB at tt (`signoff sim signoff/inucap.toml gain --corner tt`),
+and `signoff run signoff/cdac_array.toml` ends in SIGNOFF PASS with 0.21 to 0.65 fF across C_F beyond
+its 32 units at the four corners. Bits 3, 4 and 6 keep 0.2 to 0.3 fF, whose source was not traced.

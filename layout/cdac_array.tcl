@@ -105,7 +105,7 @@ proc bottom_net {row group} {
 # track centres under each row, from the row's lower edge
 # V_A stays under the plates, because in the gap between rows it couples to the next row's strap
 # the heavy tracks alternate with those of bits 0 to 2, which run in few rows, to keep them apart
-array set slot {bp1 0.35 va 0.85 bp2 1.35 bp6 1.85 bp3 2.35 bp5 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp4 6.4}
+array set slot {bp1 0.35 bp4 0.85 bp2 1.35 bp3 1.85 bp6 2.35 va 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp5 6.4}
 
 proc track_key {net} {
     return [lindex [split $net _] 0]
@@ -190,7 +190,7 @@ proc draw_row {row} {
 set spine_nets {bp0 0.6 bp1 0.6 bp2 0.6 bp3 0.6 bp4 0.8 bp5 1.0 bp6 1.4 bp7 2.0 fb 2.0 va 1.0 avss 2.0}
 set spine(sum_p) [list -3.6 1.4]
 set spine(sum_n) [list [expr {$right_x + 3.6}] 1.4]
-set offset 5.0
+set offset 14.0
 foreach {key width} $spine_nets {
     set offset [expr {$offset + $width / 2.0}]
     foreach which {p n} other {n p} sign {-1 1} edge [list 0 $right_x] {
@@ -427,6 +427,25 @@ for {set row 0} {$row < $rows} {incr row} {
     draw_row $row
 }
 
+# avss on metal 2 over the tracks wherever no bottom plate covers them, in every gap between columns
+# and between rows, with a notch at each unit's stub
+for {set column 1} {$column < $columns} {incr column} {
+    set xc [expr {$column * $pitch_x}]
+    rect m2 [expr {$xc - 0.6}] 0 [expr {$xc + 0.6}] $top_y
+    for {set row 0} {$row < $rows} {incr row} {
+        via1_at $xc [expr {$row * $pitch_y + $slot(avss)}]
+    }
+}
+for {set row 1} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $pitch_x}]
+        set left [expr {$column == 0 ? 0 : $x - 0.6}]
+        rect m2 $left [expr {$y - 1.0}] [expr {$x + 0.85}] [expr {$y + 0.8}]
+        rect m2 [expr {$x + 1.75}] [expr {$y - 1.0}] [expr {$x + 7.0}] [expr {$y + 0.8}]
+    }
+}
+
 foreach name {sum_p sum_n} which {p n} {
     set low 1e9
     set high -1e9
@@ -438,6 +457,15 @@ foreach name {sum_p sum_n} which {p n} {
     draw_spine $name m4 $low $high
     lassign $spine($name) xc
     label_port $name m4 [expr {$xc - 0.5}] [expr {$high - 0.6}] [expr {$xc + 0.5}] $high
+
+    # avss under the spine, so that neither the bottom-plate spines beside it nor the tracks that
+    # cross below it couple onto the summing node
+    set inner [expr {$xc < 0 ? -0.4 : $right_x + 0.4}]
+    rect m3 [expr {min($xc - 1.3, $inner)}] [expr {$low - 1.0}] [expr {max($xc + 1.3, $inner)}] [expr {$high + 1.0}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set yc [expr {$row * $pitch_y + $slot(avss)}]
+        if {$yc > $low - 1.0 && $yc < $high + 1.0} {stack_at $xc $yc}
+    }
 }
 
 foreach name {va_n va_p} {

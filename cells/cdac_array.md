@@ -69,12 +69,31 @@ the side's spine to the farthest unit on it. The top plates of a row are contact
 by one metal 4 strap, which ends on the metal 4 spine of its summing node. A dummy ties its top plate
 to its bottom plate off the strap.
 
-The V_A tracks run under the plates, where the metal 3 of the units shields them from the straps.
-In the gap between rows they would couple to the strap of the next row. An avss track lies under each
-strap where it crosses the gaps between units, and the V_A spines stand about 19 um out from the
-summing-node spines. Magic counts metal 4 over a MIM as capacitance to its bottom plate, about 0.98 fF
-on every active unit, so it scales C_DAC, C_FB and C_F alike and leaves their ratios alone. The array
-testbench therefore takes the unit from bit 7 and judges what C_F carries beyond 32 of them.
+The tracks of the DAC bits must couple onto the summing node only through their units, because
+anything beyond that is a weight error of the DAC that chopping does not remove. The tracks are
+therefore covered by grounded metal wherever no bottom plate covers them. An avss sheet of metal 2
+lies over every gap between columns and between rows, with a notch at each unit's stub, and is tied
+to the avss track of every row. A metal 3 plate on avss lies under each summing-node spine and
+reaches from 1.3 um beyond the spine's outer edge to 0.4 um short of the array, so it covers the
+tracks where they leave the bottom-plate spines. Those spines start 14 um from the array, clear of
+the summing-node spine's fringe. The avss track lies under the strap, and the tracks beside it, which
+couple most to the strap, carry C_FB and V_A. Extra capacitance on C_FB scales the closed-loop gain
+alone, and on V_A it is judged by the array row. From the lower edge of a row the tracks are bit 1, bit 4, bit 2,
+bit 3, bit 6, V_A, avss, C_FB, bit 0, bit 7 and bit 5, and the V_A spines stand about 28 um out from
+the summing-node spines.
+
+Magic counts metal 4 over a MIM as capacitance to its bottom plate, about 0.96 fF on every active
+unit, so it scales C_DAC, C_FB and C_F alike and leaves their ratios alone. The array testbench
+therefore takes the unit from bit 7 and judges what C_F carries beyond 32 of them. The table gives
+the capacitance that each bit's plates of both sides couple onto one summing node beyond as many
+units of bit 7, as the model testbench sees it with both sides driven together. It is read from the
+netlist of `signoff extract signoff/cdac_array.toml`. The grounded metal adds about 70 fF to each
+summing node.
+
+| bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| P summing node, fF | +0.03 | +0.09 | +0.05 | +0.25 | +0.20 | 0.00 | +0.28 |
+| N summing node, fF | +0.04 | +0.09 | +0.06 | +0.26 | +0.21 | +0.02 | +0.24 |
 
 The spines of the P nets stand on the left of the array and those of the N nets on the right. The
 bottom-plate drivers sit below the array, P under the left half and N under the right, with bit 7
@@ -82,7 +101,7 @@ nearest its spine. The feedback chopper sits above the array: the level shifter,
 and the four transmission gates in one row of nmos and one of pmos, with their nets on metal 3 buses
 above them. The 1.8 V input inverter of the level shifter sits at the left end of that row in wells
 of its own, and avdd reaches it by a spine on the right that passes outside everything else. Every
-port is labelled on metal in the top cell. The block measures 278 x 311 um.
+port is labelled on metal in the top cell. The block measures 296 x 311 um.
 
 ## Sign-off
 
@@ -94,27 +113,28 @@ come from one such run. The array row comes from benches/array.sp on the extract
 |---|---|
 | DRC, KLayout deck of the PDK and Magic's full rules | no violation |
 | LVS against build/netlist/cdac_array.spice | 1178 devices and 27 ports match |
-| extracted wiring | 7726 fF |
+| extracted wiring | 10711 fF |
 | planted fault (tests/faults/cf_wrong_side.patch) | caught by LVS and by the array row |
 
 | capacitance across C_F beyond 32 units (limit +-10 fF) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| P summing node | 0.92 fF | 1.15 fF | 0.89 fF | 0.91 fF |
-| N summing node | 0.27 fF | 0.49 fF | 0.24 fF | 0.26 fF |
+| P summing node | 0.42 fF | 0.65 fF | 0.40 fF | 0.42 fF |
+| N summing node | 0.24 fF | 0.48 fF | 0.21 fF | 0.24 fF |
 
 The extracted wiring on the plates is heavier than the schematic estimated, mostly in the tracks
-that cross the array to reach a group's farthest unit. The table compares the two (P and N sides
-alike within 40 fF, `signoff extract signoff/cdac_array.toml`).
+that cross the array to reach a group's farthest unit and in the grounded metal over them. The
+table compares the two (P and N sides alike within 25 fF except V_A, `signoff extract
+signoff/cdac_array.toml`).
 
 | net | estimated in the schematic | extracted |
 |---|---|---|
-| bit 0, 1, 2 plates | 3, 4, 5 fF | 66, 80, 104 fF |
-| bit 3, 4, 5 plates | 8, 15, 28 fF | 295, 368, 627 fF |
-| bit 6, 7 plates | 53, 104 fF | 661, 987 fF |
-| feedback plates | 300 fF | 1088 fF |
-| summing node | 200 fF | 553 fF |
-| V_A | 100 fF | 333 to 487 fF |
-| gon, goff | 50 fF | 54 fF |
+| bit 0, 1, 2 plates | 3, 4, 5 fF | 71, 105 to 111, 110 to 117 fF |
+| bit 3, 4, 5 plates | 8, 15, 28 fF | 296, 434 to 451, 773 to 786 fF |
+| bit 6, 7 plates | 53, 104 fF | 880 to 901, 1350 to 1371 fF |
+| feedback plates | 300 fF | 1348 to 1363 fF |
+| summing node | 200 fF | 605 to 616 fF |
+| V_A | 100 fF | 584 to 821 fF |
+| gon, goff | 50 fF | 53 to 56 fF |
 
 ## Crossed corners
 
