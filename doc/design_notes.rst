@@ -546,7 +546,7 @@ for 100 dB.
 The netlist of `signoff extract signoff/cdac_array.toml` shows where the extra capacitance sits.
 The table gives each bit's coupling onto its own summing node beyond as many units of bit 7, for
 the P and N summing nodes, in fF, after each change to layout/cdac_array.tcl. Attempts 1 to 3 were
-judged from the netlist alone, and the model bench ran on the first array and on attempt 4.
+judged from the netlist alone, and the model bench ran on the first array and on attempts 4 and 5.
 
 =============================================== ========= ========= ========= ========= ========= ========= =========
 layout                                          bit 0     bit 1     bit 2     bit 3     bit 4     bit 5     bit 6
@@ -556,6 +556,7 @@ first array                                     2.40 2.76 0.69 0.76 0.21 0.24 0.
 2: and avss metal 2 over the gaps of columns    0.27 0.31 0.46 0.51 0.11 0.12 0.35 0.37 0.50 0.48 0.49 0.49 0.28 0.24
 3: and over the gaps of rows                    0.26 0.30 0.15 0.17 0.09 0.11 0.27 0.28 0.03 0.07 0.35 0.35 0.20 0.16
 4: spines 14 um out, tracks reordered           0.03 0.03 0.07 0.07 0.05 0.06 0.23 0.24 0.18 0.18 0.01 0.03 0.26 0.23
+5: gaps filled, notches only at long stubs      0.02 0.02 0.02 0.03 0.04 0.05 0.13 0.15 0.15 0.16 0.07 0.09 0.18 0.10
 =============================================== ========= ========= ========= ========= ========= ========= =========
 
 In the first array the bottom-plate spine of bit 0 ran 0.7 um beside the metal 4 spine of its
@@ -568,15 +569,34 @@ and extended the metal 3 plate to the array's edge. The third layout failed DRC 
 capm.2b_a against the MIMs of column 0), so the plate now stops 1.26 um short of the bottom plates.
 
 Two more sources remained in attempt 3, both found by moving one feature at a time. The bottom-plate
-spines still coupled across the avss plate, by 0.25 fF on bit 0, and moved 14 um from the array
-instead of 6.5 um they couple less than 0.05 fF. The tracks beside the avss track under the strap
-(slots 2.85 and 4.9 um) coupled about 0.3 fF onto a bit with 16 or 32 units wherever they lay. Those
-two slots now carry C_FB and V_A, whose error sets the closed-loop gain and the array row and
-leaves the DAC's steps alone. Attempt 4 is the layout as drawn now, with the block 18 um wider.
+spines still coupled 0.25 fF onto bit 0 across the avss plate, and less than 0.05 fF once they start
+14 um from the array instead of 6.5 um. The tracks beside the avss track under the strap
+(slots 2.85 and 4.9 um) coupled about 0.3 fF onto a bit with 16 or 32 units wherever they lay. In
+attempt 4 those two slots carry C_FB and V_A, whose error sets the closed-loop gain and the array row
+and leaves the DAC's steps alone, and the block is 18 um wider. Attempt 5 widens the metal 2 between
+columns from 1.2 um to the whole gap, lets the metal 2 between rows reach to 0.14 um from the stubs
+and notches it only at the units of bits 1 and 5, whose stubs reach into the gap, and swaps the
+tracks of bits 2 and 4. It is the layout as drawn now. Bits 3, 4 and 6 keep 0.1 to 0.2 fF, whose
+source was not traced.
 
-Attempt 4 gives, at tt, 104.46 dB of SNR, a gain of the model 0.0362 dB below the transistors and
-THD of -88.2, -85.3 and -83.7 dBc for seeds 1, 2 and 3 of the array (`signoff sim
-signoff/inucap.toml model --corner tt`). The THD now follows the mismatch of the units between
-seeds. The chopped gain reads 17.906 dB at tt (`signoff sim signoff/inucap.toml gain --corner tt`),
-and `signoff run signoff/cdac_array.toml` ends in SIGNOFF PASS with 0.21 to 0.65 fF across C_F beyond
-its 32 units at the four corners. Bits 3, 4 and 6 keep 0.2 to 0.3 fF, whose source was not traced.
+The model bench gave the figures below (`signoff sim signoff/inucap.toml model --corner tt` and
+`--corner ss_cold`). The THD of the last two layouts follows the mismatch of the units from seed to
+seed.
+
+============= ======== ============ =========== ============== ====================
+layout        corner   SNR (dB)     gain (dB)   THD (dBc)      THD over seeds (dBc)
+============= ======== ============ =========== ============== ====================
+first array   tt       83.55        -0.0386     -74.79         -74.8 to -78.4
+first array   ss_cold  84.78        -0.0526     -75.84
+4             tt       104.46       -0.0362     -83.72         -83.7 to -88.2
+4             ss_cold  105.00       -0.0506     -84.37         -84.4 to -88.3
+5             tt       106.14       -0.0363     -85.33         -85.3 to -88.3
+5             ss_cold  106.50       -0.0510     -85.79         -85.8 to -88.2
+============= ======== ============ =========== ============== ====================
+
+The gain column is the model's chopped gain less that of the transistors, and the THD column the
+worst of three seeds of the array. With attempt 5 the chopped gain reads 17.909 dB at tt (`signoff
+sim signoff/inucap.toml gain --corner tt`, against 17.912 dB with the first array in the Results of
+the project's overview and 17.906 dB with attempt 4), and `signoff run signoff/cdac_array.toml` ends
+in SIGNOFF PASS with 0.14 to 0.44 fF across C_F beyond its 32 units at the four corners (attempt 4:
+0.21 to 0.65 fF).

@@ -103,9 +103,9 @@ proc bottom_net {row group} {
 }
 
 # track centres under each row, from the row's lower edge
-# V_A stays under the plates, because in the gap between rows it couples to the next row's strap
-# the heavy tracks alternate with those of bits 0 to 2, which run in few rows, to keep them apart
-array set slot {bp1 0.35 bp4 0.85 bp2 1.35 bp3 1.85 bp6 2.35 va 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp5 6.4}
+# C_FB and V_A take the slots beside the avss track, which couple most to the strap, because there
+# extra capacitance moves the gain and not the DAC's steps
+array set slot {bp1 0.35 bp2 0.85 bp4 1.35 bp3 1.85 bp6 2.35 va 2.85 avss 3.85 fb 4.9 bp0 5.4 bp7 5.9 bp5 6.4}
 
 proc track_key {net} {
     return [lindex [split $net _] 0]
@@ -190,6 +190,7 @@ proc draw_row {row} {
 set spine_nets {bp0 0.6 bp1 0.6 bp2 0.6 bp3 0.6 bp4 0.8 bp5 1.0 bp6 1.4 bp7 2.0 fb 2.0 va 1.0 avss 2.0}
 set spine(sum_p) [list -3.6 1.4]
 set spine(sum_n) [list [expr {$right_x + 3.6}] 1.4]
+# the bottom-plate spines stand well clear of the summing-node spine, whose fringe reaches past its shield
 set offset 14.0
 foreach {key width} $spine_nets {
     set offset [expr {$offset + $width / 2.0}]
@@ -428,21 +429,37 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # avss on metal 2 over the tracks wherever no bottom plate covers them, in every gap between columns
-# and between rows, with a notch at each unit's stub
+# and between rows, with a notch where a unit's stub reaches into the gap
 for {set column 1} {$column < $columns} {incr column} {
     set xc [expr {$column * $pitch_x}]
-    rect m2 [expr {$xc - 0.6}] 0 [expr {$xc + 0.6}] $top_y
+    rect m2 [expr {$xc - 0.8}] 0 [expr {$xc + 0.8}] $top_y
     for {set row 0} {$row < $rows} {incr row} {
         via1_at $xc [expr {$row * $pitch_y + $slot(avss)}]
     }
 }
+
+proc stub_span {row column} {
+    global pitch_y slot placement
+    set slot_y $slot([track_key [bottom_net $row $placement($row,$column)]])
+    set y [expr {$row * $pitch_y}]
+    return [list [expr {$y + min(0.7, $slot_y - 0.16)}] [expr {$y + max(1.1, $slot_y + 0.16)}]]
+}
+
 for {set row 1} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
+    set bottom [expr {$y - 0.95}]
+    set top [expr {$y + 0.55}]
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
-        set left [expr {$column == 0 ? 0 : $x - 0.6}]
-        rect m2 $left [expr {$y - 1.0}] [expr {$x + 0.85}] [expr {$y + 0.8}]
-        rect m2 [expr {$x + 1.75}] [expr {$y - 1.0}] [expr {$x + 7.0}] [expr {$y + 0.8}]
+        set left [expr {$column == 0 ? 0 : $x - 0.8}]
+        set upper [lindex [stub_span $row $column] 0]
+        set lower [lindex [stub_span [expr {$row - 1}] $column] 1]
+        if {$upper < $top + 0.14 || $lower > $bottom - 0.14} {
+            rect m2 $left $bottom [expr {$x + 0.85}] $top
+            rect m2 [expr {$x + 1.75}] $bottom [expr {$x + 7.0}] $top
+        } else {
+            rect m2 $left $bottom [expr {$x + 7.0}] $top
+        }
     }
 }
 

@@ -72,28 +72,34 @@ to its bottom plate off the strap.
 The tracks of the DAC bits must couple onto the summing node only through their units, because
 anything beyond that is a weight error of the DAC that chopping does not remove. The tracks are
 therefore covered by grounded metal wherever no bottom plate covers them. An avss sheet of metal 2
-lies over every gap between columns and between rows, with a notch at each unit's stub, and is tied
-to the avss track of every row. A metal 3 plate on avss lies under each summing-node spine and
-reaches from 1.3 um beyond the spine's outer edge to 0.4 um short of the array, so it covers the
-tracks where they leave the bottom-plate spines. Those spines start 14 um from the array, clear of
-the summing-node spine's fringe. The avss track lies under the strap, and the tracks beside it, which
-couple most to the strap, carry C_FB and V_A. Extra capacitance on C_FB scales the closed-loop gain
-alone, and on V_A it is judged by the array row. From the lower edge of a row the tracks are bit 1, bit 4, bit 2,
-bit 3, bit 6, V_A, avss, C_FB, bit 0, bit 7 and bit 5, and the V_A spines stand about 28 um out from
-the summing-node spines.
+fills every gap between columns and between rows and is tied to the avss track of every row. It is
+notched where a stub reaches into the gap, at the units of bit 1 and bit 5, whose tracks lie nearest
+the rows' edges. A metal 3 plate on avss lies under each summing-node spine and reaches from 1.3 um
+beyond the spine's outer edge to 0.4 um short of the array, so it covers the tracks where they leave
+the bottom-plate spines. Those spines start 14 um from the array, clear of the summing-node spine's
+fringe. The avss track lies under the strap, and the tracks beside it, which couple most to the
+strap, carry C_FB and V_A. Extra capacitance on C_FB scales the closed-loop gain alone, and on V_A
+it is judged by the array row. From the lower edge of a row the tracks are bit 1, bit 2, bit 4, bit
+3, bit 6, V_A, avss, C_FB, bit 0, bit 7 and bit 5, and the V_A spines stand about 28 um out from the
+summing-node spines.
 
 Magic counts metal 4 over a MIM as capacitance to its bottom plate, about 0.96 fF on every active
 unit, so it scales C_DAC, C_FB and C_F alike and leaves their ratios alone. The array testbench
 therefore takes the unit from bit 7 and judges what C_F carries beyond 32 of them. The table gives
 the capacitance that each bit's plates of both sides couple onto one summing node beyond as many
 units of bit 7, as the model testbench sees it with both sides driven together. It is read from the
-netlist of `signoff extract signoff/cdac_array.toml`. The grounded metal adds about 70 fF to each
-summing node.
+netlist of `signoff extract signoff/cdac_array.toml`.
 
 | bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| P summing node, fF | +0.03 | +0.09 | +0.05 | +0.25 | +0.20 | 0.00 | +0.28 |
-| N summing node, fF | +0.04 | +0.09 | +0.06 | +0.26 | +0.21 | +0.02 | +0.24 |
+| P summing node, fF | +0.02 | +0.02 | +0.04 | +0.14 | +0.16 | +0.06 | +0.19 |
+| N summing node, fF | +0.02 | +0.03 | +0.05 | +0.15 | +0.17 | +0.08 | +0.10 |
+
+With these weights the real-number model gives 106.1 dB of SNR at tt and 106.5 dB at ss_cold, and
+-85.3 and -85.8 dBc of THD at the worst of three seeds of the array (`signoff sim
+signoff/inucap.toml model`). The layouts
+tried before this one are in the design notes under "Real-number model: linearity of the drawn
+DAC". The grounded metal adds about 80 fF to each summing node.
 
 The spines of the P nets stand on the left of the array and those of the N nets on the right. The
 bottom-plate drivers sit below the array, P under the left half and N under the right, with bit 7
@@ -113,40 +119,42 @@ come from one such run. The array row comes from benches/array.sp on the extract
 |---|---|
 | DRC, KLayout deck of the PDK and Magic's full rules | no violation |
 | LVS against build/netlist/cdac_array.spice | 1178 devices and 27 ports match |
-| extracted wiring | 10711 fF |
+| extracted wiring | 10946 fF |
 | planted fault (tests/faults/cf_wrong_side.patch) | caught by LVS and by the array row |
 
 | capacitance across C_F beyond 32 units (limit +-10 fF) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| P summing node | 0.42 fF | 0.65 fF | 0.40 fF | 0.42 fF |
-| N summing node | 0.24 fF | 0.48 fF | 0.21 fF | 0.24 fF |
+| P summing node | 0.20 fF | 0.44 fF | 0.17 fF | 0.20 fF |
+| N summing node | 0.16 fF | 0.40 fF | 0.14 fF | 0.17 fF |
 
 The extracted wiring on the plates is heavier than the schematic estimated, mostly in the tracks
 that cross the array to reach a group's farthest unit and in the grounded metal over them. The
-table compares the two (P and N sides alike within 25 fF except V_A, `signoff extract
+table compares the two (P and N sides alike within 30 fF except V_A, `signoff extract
 signoff/cdac_array.toml`).
 
 | net | estimated in the schematic | extracted |
 |---|---|---|
-| bit 0, 1, 2 plates | 3, 4, 5 fF | 71, 105 to 111, 110 to 117 fF |
-| bit 3, 4, 5 plates | 8, 15, 28 fF | 296, 434 to 451, 773 to 786 fF |
-| bit 6, 7 plates | 53, 104 fF | 880 to 901, 1350 to 1371 fF |
-| feedback plates | 300 fF | 1348 to 1363 fF |
-| summing node | 200 fF | 605 to 616 fF |
-| V_A | 100 fF | 584 to 821 fF |
+| bit 0, 1, 2 plates | 3, 4, 5 fF | 71 to 72, 107 to 110, 123 to 131 fF |
+| bit 3, 4, 5 plates | 8, 15, 28 fF | 319 to 327, 414 to 441, 784 to 797 fF |
+| bit 6, 7 plates | 53, 104 fF | 909 to 932, 1394 to 1415 fF |
+| feedback plates | 300 fF | 1394 to 1410 fF |
+| summing node | 200 fF | 608 to 619 fF |
+| V_A | 100 fF | 596 to 836 fF |
 | gon, goff | 50 fF | 53 to 56 fF |
 
 ## Crossed corners
 
 `make crossed` runs the array bench at corners that cross the transistors against the passives, the
-supply and the temperature (signoff/crossed/corners.toml), outside CI.
+supply and the temperature (signoff/crossed/corners.toml), outside CI. The table comes from one run
+of its array part alone, `signoff sim signoff/crossed/cdac_array_crossed.toml array`, at the same
+four corners.
 
 | capacitance across C_F beyond 32 units (limit +-10 fF) | P summing node | N summing node |
 |---|---|---|
-| ss, res and cap low, 1.71 V, -20 C | 0.90 fF | 0.25 fF |
-| ff, res and cap high, 1.71 V, 85 C | 6.85 fF | 6.20 fF |
-| sf, res and cap high, 1.71 V, -20 C | 0.91 fF | 0.26 fF |
-| fs, res and cap low, 1.89 V, 85 C | 1.11 fF | 0.46 fF |
+| ss, res and cap low, 1.71 V, -20 C | 0.18 fF | 0.14 fF |
+| ff, res and cap high, 1.71 V, 85 C | 6.14 fF | 6.10 fF |
+| sf, res and cap high, 1.71 V, -20 C | 0.20 fF | 0.17 fF |
+| fs, res and cap low, 1.89 V, 85 C | 0.39 fF | 0.35 fF |
 
 ## In the whole stage
 
