@@ -24,50 +24,23 @@ active-RC integrator of the class-D loop filter, whose time constant is trimmed 
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit d251cb3 (`signoff run
-signoff/inucap.toml`, signoff 1.6c, 21 December 2026). In every bench cdac_array is the netlist
-extracted from its drawn layout (capacitance only); ccca_amp, integrator, cal_comparator and the
-logic's output buffers are schematics with estimated wire loads, which signoff's table calls "met on
-the schematic". The whole and tone benches run the RTL in d_cosim. Noise is an estimate from .noise in
-each chopper phase, because ngspice has no periodic noise analysis.
+The table below is written by `python3 -m inucap.datasheet` from the outputs of one run of `.ci/run`
+and lists every row of signoff/inucap.toml: the specification's rows, then the project's own. In every
+bench cdac_array is the netlist extracted from its drawn layout (capacitance only); ccca_amp,
+integrator, cal_comparator and the logic's output buffers are schematics with estimated wire loads,
+which signoff calls "schematic" in the source column. The whole and tone benches run the RTL in
+d_cosim, and the model rows come from the real-number model with its parameters from block
+simulations at the same corner. Noise is an estimate from .noise in each chopper phase, because
+ngspice has no periodic noise analysis. doc/datasheet.md gives the same table with the curves.
 
-| row of the specification | limit | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|---|
-| in-band noise at the DAC input, 20 Hz to 20 kHz (estimate) | 4.0 uVrms at most | 2.60 | 2.92 | 2.37 | 2.36 |
-| chopped CCCA gain | 17.73 to 18.13 dB | 17.912 | 17.927 | 17.896 | 17.923 |
-| residual offset, 3 sigma of 30 seeds | 100 uV at most | 66 | | | |
-| phase margin, CCCA loop | 55 deg at least | 66.8 | 71.4 | 62.9 | 70.9 |
-| phase margin, integrator loop | 55 deg at least | 69.1 | 74.8 | 62.4 | 76.7 |
-| phase margin, CCCA common mode | 55 deg at least | 68.5 | 70.2 | 65.5 | 71.0 |
-| phase margin, integrator common mode | 55 deg at least | 64.6 | 59.7 | 63.9 | 62.9 |
-| start-up after the supply ramp (whole bench) | 5 us at most | 0.66 | 0.80 | 0.73 | 1.35 |
-| calibration time after reset | 20 us at most | 13.2 | 13.2 | 13.2 | 13.2 |
-| time constant after calibration | +-6 % | -1.54 | -2.76 | +2.26 | -2.25 |
-| closed-loop step against 255/128 | +-0.2 dB | -0.008 | -0.011 | -0.005 | -0.009 |
-| power at 1.8 V, supply and bias pins of the analog blocks and buffers | 3 mW at most | 1.35 | | | |
-| closed-loop tone, -1 dBFS at 19.95 kHz | +-0.2 dB | -0.009 | | | |
-| SNR, THD and agreement of the real-number model | | not built | | | |
+<!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
+<!-- end of results table -->
 
-The offset row runs at tt under mismatch (mean minus and plus 3 sigma of 30 seeds: -56 and
-+66 uV), and power and the tone at tt alone, as the specification sets them. The CCCA amplifier has
-90.5 dB of gain at 1 kHz at ss_hot (76 dB at least) and a unity-gain frequency of 182 to 258 MHz over
-the corners (stability bench), and V_A peaks at 1.49 V differential in the tone bench. The power row
-leaves out the logic, which runs in d_cosim without a supply; signoff/pending gives that and every
-other open item.
-
-| row of the project's own configuration | limit | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|---|
-| time constant after calibration, integrator, comparator and logic alone | +-6 % | -1.37 | -2.66 | +2.34 | -2.17 |
-| the same, 30 seeds of mismatch at tt, every sample | +-6 % | -1.54 to +3.58 | | | |
-| trip error of the calibration decision, share of the threshold | +-0.8 % | 0.001 | -0.001 | 0.002 | -0.002 |
-| the same, 3 sigma of 30 seeds at tt | +-0.8 % | -0.30 to +0.33 | | | |
-| time constant at bank code 1 | 2.00 us at most | 1.48 | 1.94 | 1.10 | 1.83 |
-| time constant at bank code 14 | 2.00 us at least | 2.75 | 3.61 | 2.04 | 3.41 |
-| unchopped V_A, codes 135 and 120 | +-50 mV | -0.19, -0.43 | -0.11, -0.12 | -0.33, -0.15 | +0.15, -0.06 |
-| start-up, amplifiers and array without the loop | 5 us at most | 0.66 | 0.81 | 0.60 | 1.37 |
-| the same, 30 seeds of mismatch at tt, every sample | 5 us at most | 0.58 to 0.97 | | | |
-| speaker common mode after reset, whole bench | 50 mV at most | 7.7 | 6.3 | 5.1 | 8.6 |
-| summing nodes against the tap after reset, whole bench | 100 mV at most | 21 | 20 | 23 | 28 |
+The offset row, power and the tone run at tt alone, as the specification sets them, and the mismatch
+rows at tt with 30 seeds. The power row counts every supply and bias pin of the analog blocks and the
+buffers of the logic's outputs, but not the logic, which runs in d_cosim; its synthesized netlist at
+transistor level is too slow for a CI run (signoff/pending). The stretch row model_thd gates nothing.
+signoff/pending lists every open item.
 
 `signoff run signoff/cdac_array.toml` signs off the drawn array alone: no DRC violation, 1178 devices
 and 27 ports matched by LVS, 7726 fF of extracted wiring, and 0.24 to 1.15 fF across C_F beyond its
@@ -137,8 +110,11 @@ way is in doc/design_notes.rst.
 | cal_comparator | cells/cal_comparator.sch | | cells/cal_comparator.md | comparator, cal, whole |
 | hv_level_shifter | cells/hv_level_shifter.sch | | | inside the cells above |
 | inucap_core | spice/inucap_core.spice | | | every deck of the stage |
-| inucap_logic | rtl/inucap_logic.sv | | | tests/logic, cal, whole, tone |
+| inucap_logic | rtl/inucap_logic.sv, logic/synth.tcl (Yosys, sky130_fd_sc_hd) | flow/ (OpenROAD, sky130hd) | | tests/logic, verif (logic), flow, logic_power, cal, whole, tone |
+| real-number model | model/inucap_model.sv, model/classd_loop_model.sv | | model/README.md | model, logic |
 | class-D loop of the testbench | benches/classd_loop.spice | | inucap/loop.py, doc/loop_gain.png | whole, tone |
+
+The datasheet is doc/datasheet.md.
 
 ## Interface
 
@@ -163,9 +139,10 @@ about 18 kHz clips the CCCA output.
 ## Getting started
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and its Icarus bridge,
-xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sign-off
-command `signoff`, which judges what the project builds. Only a run whose last line reads SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the
+sign-off command `signoff`, which judges what the project builds. Only a run whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make whole     # builds the netlists, the logic, the code files and the array, then runs the whole circuit at tt
     make test      # the project's own tests
@@ -175,7 +152,10 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed stands in sig
 each block's bench at the crossed corners, `make startup-offset` the start-up with 5 mV at one
 CCCA input, `make characterise`, `make comparator-mismatch`, `make cal-seeds` and `make cal-sweep`
 the integrator and comparator decks at the corners, under mismatch and between the corners, and
-`make switches` the on-resistance of the switches near mid-supply.
+`make switches` the on-resistance of the switches near mid-supply. `make flow` runs the stock
+OpenROAD flow on the logic, `make verif` the logic's reset test and its bench around the model, and
+`make model-linearity`, `make model-spectrum` and `make model-cal-spread` the model's long records
+with the parameters of a model bench run at tt (`make model-params`).
 
 ## Continuous integration
 
