@@ -43,18 +43,22 @@ transistor level is too slow for a CI run (signoff/pending). The stretch row mod
 signoff/pending lists every open item.
 
 `signoff run signoff/cdac_array.toml` signs off the drawn array alone: no DRC violation, 1178 devices
-and 27 ports matched by LVS, 7726 fF of extracted wiring, and 0.24 to 1.15 fF across C_F beyond its
-32 units at the four corners (limit +-10 fF); cells/cdac_array.md has the details.
+and 27 ports matched by LVS, and the capacitance across C_F beyond its 32 units within its +-10 fF at
+the four corners; cells/cdac_array.md has the details. Grounded metal under the summing-node spines
+and over the bottom-plate tracks keeps the DAC bits binary-weighted, which the model's SNR row needs
+(doc/design_notes.rst).
 
 ### Crossed corners
 
 `make crossed` runs each block's bench once at corners that cross the transistors against the
 passives, the supply and the temperature (signoff/crossed/corners.toml), outside CI and without
-mismatch. Every row was met; the closest are the bank's ends and the common-mode margins.
+mismatch. Every row was met; the closest are the bank's ends and the common-mode margins. The table
+comes from the run of commit d251cb3, before the array's shields and the class-D loop of R17; only
+the array row was run again on the shielded array (cells/cdac_array.md).
 
 | figure (bench) | limit | ss, R C low, 1.71 V, -20 C | ff, R C high, 1.71 V, 85 C | sf, R C high, 1.71 V, -20 C | fs, R C low, 1.89 V, 85 C |
 |---|---|---|---|---|---|
-| across C_F beyond its units, worse side (array) | +-10 fF | 0.90 | 6.85 | 0.91 | 1.11 |
+| across C_F beyond its units, worse side (array, shielded array) | +-10 fF | 0.18 | 6.14 | 0.20 | 0.39 |
 | chopped CCCA gain (gain) | 17.73 to 18.13 dB | 17.904 | 17.920 | 17.918 | 17.905 |
 | phase margins: CCCA, integrator, CCCA cm, integrator cm (stability) | 55 deg | 62.6, 60.6, 63.0, 59.0 | 71.3, 76.2, 71.3, 63.1 | 70.4, 76.8, 71.5, 65.3 | 64.6, 60.7, 59.8, 63.1 |
 | start-up without the loop (startup) | 5 us | 0.67 | 0.82 | 1.71 | 0.52 |
@@ -76,6 +80,8 @@ from the faults check of the CI run above, except where the row says otherwise.
 | threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners, up to 86.9 % |
 | comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
 | blank_two_mclk: a blank of two MCLK periods in the gain bench | not caught: -0.14 dB stays inside the gain row's window (listed in signoff/pending) |
+| pseudo_resistor_gates_low: the gates of the CCCA's four pseudo-resistors on avss | the model's agreement row, FAULT_AGREEMENT |
+| dac_after_chop: the DAC loaded one MCLK after chop in the RTL | the logic's bench, FAULT_LOGIC |
 
 ## How it works
 

@@ -63,7 +63,7 @@ during the first MCLK of each frame (the blank), so the nominal chopped gain is 
 | mclk | | 49.92 | | MHz |
 | speaker common mode, (outp + outn) / 2 | | 1.80 | | V |
 | speaker common mode, move after reset | | | 0.1 | V |
-| speaker inputs outp, outn | -0.3 | | pvdd + 0.3 | V |
+| speaker inputs outp, outn | avss | | pvdd | V |
 
 ## Sequencing
 
@@ -98,6 +98,72 @@ noise analysis.
 
 <!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
 <!-- end of results table -->
+
+## Logic
+
+inucap_logic (rtl/inucap_logic.sv) counts the 65 MCLK periods of a frame, toggles the chopper and
+loads the code at its first edge, drives the blank and the output chopper, the resets of the summing
+nodes and of V_A, and runs the 4-bit successive-approximation search of the bank. The comparator is
+clocked on the falling MCLK edge inside count 5 of the frame after a ramp, and the integrator's reset
+and the next trial bit follow its decision at count 6 and 7. The threshold sits half a bank step
+beyond the target, so the search rounds to the nearest code.
+
+| output | changes at | during reset |
+|---|---|---|
+| dac_p[7:0], dac_n[7:0], chop | rising MCLK at count 0, together | 128 units on both halves until V_A is released |
+| och_a, och_b | rising MCLK at count 1, low for the blank at count 0 | low |
+| sum_reset, va_reset | count 0 of frames 1 and 2 after reset | high |
+| cal_en, ramp_en, int_reset, int_preset, bank[3:0] | calibration frames only | divider on, plates reset |
+| cmp_clk | falling MCLK inside count 5 of a decision frame | low |
+| cal_done | after the last decision | low |
+
+The logic's own testbench (verif/, the logic row) runs the RTL with the real-number model of the
+analog stage across the bank's range of R x C, both ends included, and checks the decision order,
+a restart after a reset in the middle of the calibration, the loading of code, chop, DAC and blank at
+one edge, and the DAC at mid-scale until V_A is released. Its reset test in Icarus starts with every
+register unknown. The stock OpenROAD flow (flow/run.py) places and routes the logic on sky130hd at
+49.92 MHz and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a
+5 % derate; the flow rows of the table give its slacks and violations.
+
+## Real-number model
+
+model/inucap_model.sv models the stage in real numbers around the RTL itself: the charge of each
+capacitor group on the summing nodes, the chopped DAC and feedback chopper, the CCCA as a finite gain
+with one settling time constant and a swing limit, R_in with the blank and the output chopper, the
+integrator with its bank and finite gain, and the comparator with its offset. The model bench takes
+every parameter from block simulations at its corner (the CCCA's gain, settling and swing, the
+integrator's time constant per code, the comparator's trip error, the unit capacitances of three
+seeded runs of the extracted array and the noise density of the noise testbench) and runs the
+testbench's class-D loop beside it with the coefficients of benches/classd_loop.spice. One record of
+38768 frames takes 2.4 to 3.6 s in Verilator. model/README.md gives its ports, parameters and the
+long records below.
+
+| long record (make target, model, parameters of `make model-params` at commit 9d35024, tt) | result |
+|---|---|
+| SNR across level near 1 kHz (model-linearity) | 50.1 dB at -60 dBFS, 105.6 dB at -1 dBFS; harmonics near -97 dBFS at every level |
+| -1 dBFS tones at 10.0, 15.0, 19.96 kHz (model-spectrum) | gain error -0.004, -0.013, -0.022 dB, SNR 102.1 to 103.6 dB |
+| calibration for R x C from 0.70 to 1.35 of tt (model-cal-spread) | -1.86 to +3.03 % of 2.00 us, every step |
+
+## Known limits
+
+- Clipping. V_A carries the DAC's image at the chopping frequency, whose size grows with the tone's
+  frequency, plus the shaped quantization noise and the CCCA's chopped offset. The swing budget of
+  the design review puts the onset of clipping at full scale near 18 kHz. At -1 dBFS and 19.95 kHz
+  the tone testbench stays within 0.2 dB of the capacitor ratio at tt on transistors with V_A
+  peaking at 1.51 V, and the model gives -0.022 dB at 19.96 kHz. A full-scale tone above about
+  18 kHz must be expected to clip V_A.
+- Overload recovery. In the model's closed-loop record at tt (model bench, run of 9d35024) the speaker
+  rests at 0 V while the calibration runs and the code already asks for the tone, so V_A sits at its
+  1.775 V limit from frame 3 to frame 14 after reset and vint at its 1.2 V limit from frame 12 to 15.
+  Once the loop follows, V_A stays within 0.31 V from frame 60 on. No other overload was simulated.
+- Time constant. The bank rounds to the nearest of 16 codes, and half a step at code 1 with R and C
+  high is 3.2 % of 2.00 us. With the decision, the divider and the calibration path the worst case is
+  4.5 % by linear sum (cells/integrator.md). The whole and calibration testbenches give -2.76 to
+  +2.34 % over the corners and -1.54 to +3.58 % over 30 seeds at tt (table above).
+- The speaker's common mode must stay within 0.1 V of its value at reset, because only
+  pseudo-resistors hold the summing nodes.
+- The testbench's class-D loop overshoots a small step by 63 to 115 % over the LC's spread, so the
+  closed-loop step and tone figures are taken after the loop has settled.
 
 ## Curves
 

@@ -51,23 +51,27 @@ model-spectrum and model-cal-spread).
 ## Results
 
 Every figure below comes from the model, with its parameters from block simulations of the
-schematics and of the extracted array (`signoff sim signoff/inucap.toml model`, and the make targets
-on the parameters of its tt run). One closed-loop record of 38768 frames runs in 2.4 to 3.6 s, and the
-bench takes about 7.5 minutes a corner on three cores, most of it in the transistor gain and noise decks.
+schematics and of the extracted array (`signoff sim signoff/inucap.toml model` at commit 9d35024, and the make targets on the
+parameters of its tt run). One closed-loop record
+of 38768 frames runs in 2.4 to 3.6 s, and the bench takes about 7.5 minutes a corner on three cores,
+most of it in the transistor gain and noise decks. The README's table gives the rows at every corner
+from the CI run.
 
-| figure | limit | tt | ss_cold |
+| figure | limit | tt | ss_hot |
 |---|---|---|---|
-| SNR, -1 dBFS at 1007.8 Hz, 20 Hz to 20 kHz | 100 dB at least | 83.55 | 84.78 |
-| chopped gain, model minus transistors | +-0.1 dB | -0.0386 | -0.0526 |
-| THD, worst of three seeds of the array (stretch row) | -80 dBc at most | -74.79 | -75.84 |
-| chopped gain of the model | | 17.873 dB | 17.871 dB |
-| bank code and time constant after calibration | | 6, 1.967 us | 2, 1.952 us |
+| SNR, -1 dBFS at 1007.8 Hz, 20 Hz to 20 kHz | 100 dB at least | 106.07 | 106.22 |
+| chopped gain, model minus transistors | +-0.1 dB | -0.0363 | -0.0641 |
+| THD, worst of three seeds of the array (stretch row) | -80 dBc at most | -85.26 | -86.00 |
 
-The SNR and THD are set by the weights of the drawn DAC's bits, which carry the capacitance of their
-tracks (design notes). `make model-linearity` gives, at tt, an SNR that follows the level from
-28.9 dB at -60 dBFS to 83.6 dB at -0.5 dBFS, so the noise floor lies near -85 dBFS at every level,
-with THD of -38.5 dBc at -60 dBFS and -80.5 dBc at -0.5 dBFS. `make model-spectrum` gives -1 dBFS
-tones at 10.0, 15.0 and 19.96 kHz a gain error of -0.003, -0.007 and -0.009 dB against 255/128 and
-an SNR of 82.7 to 83.0 dB. `make model-cal-spread` calibrates R x C from 0.70 to 1.35 of its value at
-tt in steps of 0.05 and ends within -1.86 and +3.03 % of 2.00 us at every step, with code 15 at 0.70
-and code 1 at 1.35.
+`make model-linearity` (records of 2^16 frames near 1 kHz, one seed of the array) gives an SNR that
+follows the level, from 50.1 dB at -60 dBFS to 105.6 dB at -1 dBFS and 106.4 dB at -0.5 dBFS, with
+a gain error within +0.023 dB from -60 to -0.5 dBFS. THD is -60.4 dBc at -60 dBFS, -77.3 dBc at
+-20 dBFS and -88.2 dBc at -1 dBFS, so the harmonics sit near -97 dBFS whatever the level, and SINAD
+is 77.0 dB at -20 dBFS and 88.1 dB at -1 dBFS. Below -60 dBFS the records are too short for the
+figures to mean anything. `make model-spectrum` gives -1 dBFS tones at 10.0, 15.0 and 19.96 kHz a
+gain error of -0.004, -0.013 and -0.022 dB against 255/128 and an SNR of 102.1 to 103.6 dB.
+`make model-cal-spread` calibrates R x C from 0.70 to 1.35 of its value at tt in steps of 0.05 and
+ends within -1.86 and +3.03 % of 2.00 us at every step, with code 15 at 0.70 and code 1 at 1.35.
+
+The first drawn array gave 83.55 dB of SNR and -74.79 dBc of THD at tt, because the DAC bits carried
+the capacitance of their tracks; the design notes give the cause and the shields that fixed it.
