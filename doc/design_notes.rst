@@ -648,6 +648,6 @@ A testbench of the synthesized logic alone was tried next: the subcircuit on its
 MCLK at 49.92 MHz and every input through 50 Ohm with 0.3 ns edges, each output loaded by a buffer
 input and 20 fF, and the power averaged over four frames after the calibration, sixteen frames after
 reset. It did not end within the 20 minutes given to it, with a print step of 0.1 ns nor with one of
-2 ns, and a copy cut to its first frame took 9 minutes of ngspice, so sixteen frames would take more
-than two hours. The cause of the small steps was not traced, and that testbench is not in the
-project. The logic's power stays open in signoff/pending.
+2 ns, and a copy cut to its first frame was still far too slow for CI. The cause of the small steps
+was not traced, and that testbench is not in the project. The logic's power stays open in
+signoff/pending.
