@@ -317,21 +317,28 @@ def plot_calibration(spec, corners, out, plt):
     plt.close(figure)
 
 
-def plot_closed_loop(spec, corners, out, plt, frames=6):
+def plot_closed_loop(spec, corners, out, plt, before=3, after=15):
+    """V_A, vint and the speaker around the closed loop's code step of the whole bench."""
     folders = bench_folders(spec, "whole", corners[:1])
     if not folders:
         raise DatasheetError("no run of the whole bench at the first corner")
     time, data = measure.read_wrdata(folders[corners[0]] / "whole_waves.dat")
     frame = 65 / 49.92e6
-    stop = time[-1]
-    keep = time >= stop - frames * frame
-    figure, axis = plt.subplots(figsize=(8, 3.5))
-    axis.plot(time[keep] * 1e6, data[keep, 1], label="V_A", linewidth=0.8)
-    axis.plot(time[keep] * 1e6, data[keep, 0], label="vint", linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("differential voltage (V)")
-    axis.set_title(f"closed loop at {corners[0]}, last {frames} frames of the whole bench", fontsize=9)
-    axis.legend(fontsize=7)
+    # the step is where vint moves most in the second half of the run, after the loop has closed
+    late = time > time[-1] / 2
+    if not late.any():
+        raise DatasheetError("the whole bench's record is empty")
+    peak = time[late][np.argmax(np.abs(data[late, 0]))]
+    keep = (time >= peak - before * frame) & (time <= peak + after * frame)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    upper.plot(time[keep] * 1e6, data[keep, 1], label="V_A", linewidth=0.6)
+    upper.plot(time[keep] * 1e6, data[keep, 0], label="vint", linewidth=1.0)
+    upper.set_ylabel("differential voltage (V)")
+    upper.legend(fontsize=7)
+    upper.set_title(f"closed loop at {corners[0]}, code step of the whole bench", fontsize=9)
+    lower.plot(time[keep] * 1e6, data[keep, 2], linewidth=0.8)
+    lower.set_ylabel("speaker outp - outn (V)")
+    lower.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(out / "closed_loop.png", dpi=80)
     plt.close(figure)

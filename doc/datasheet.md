@@ -75,7 +75,7 @@ tap, the CCCA's loop is closed across C_F, and both DAC halves show 128 units. A
 summing nodes are released after one frame and V_A after two, and the calibration starts. Its search
 takes four steps of two frames each, and cal_done rises 13.2 us after reset at every corner. The code
 at the pins is applied from the frame after V_A is released, and the integrator is in normal operation
-once cal_done is high. After reset only pseudo-resistors hold the summing nodes, with a time constant
+from the frame after cal_done rises. After reset only pseudo-resistors hold the summing nodes, with a time constant
 of milliseconds, so the speaker's common mode must stay within 0.1 V of its value at reset.
 
 | frames after rst_n rises | state |
@@ -83,8 +83,10 @@ of milliseconds, so the speaker's common mode must stay within 0.1 V of its valu
 | 0 | summing nodes at the tap, CCCA loop closed across C_F, DAC at mid-scale |
 | 1 | summing nodes released |
 | 2 | V_A released, calibration starts |
-| 2 to 10 | four search steps: preset, ramp of 64 MCLK, decision |
-| 11 | cal_done, normal operation |
+| 3 | first frame whose DAC shows the code at the pins |
+| 2 to 10 | four search steps: preset, ramp of 64 MCLK, decision early in the next frame |
+| 10 | last decision, cal_done rises at count 7 |
+| 11 | normal operation, output chopper running |
 
 ## Characteristics
 
