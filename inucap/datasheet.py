@@ -83,15 +83,17 @@ def limit_text(row):
     return "none"
 
 
-def figure_text(numbers, row):
+def figure_text(numbers, row, places=()):
+    """A corner's figures as text; a row with a statistic gets signoff's bounds, mean -+ the statistic."""
     if not numbers:
         return ""
     if row.get("samples"):
-        array = np.array(numbers)
-        if row.get("statistic") == "3sigma":
-            mean, sigma = array.mean(), array.std(ddof=1) if array.size > 1 else 0.0
-            return f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} (3 sigma, {array.size} seeds)"
-        return f"{array.min():.4g} to {array.max():.4g} ({array.size} seeds)"
+        counts = {match[1] for place in places if (match := re.search(r"of (\d+) samples", place))}
+        if row.get("statistic"):
+            if len(numbers) != 2 or len(counts) != 1:
+                raise DatasheetError(f"row {row['name']}: expected the two bounds of its statistic")
+            return f"{min(numbers):.4g} to {max(numbers):.4g} ({row['statistic'].replace('3sigma', '3 sigma')} of {counts.pop()} seeds)"
+        return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} seeds)"
     if len(numbers) == 1:
         return f"{numbers[0]:.4g}"
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
@@ -100,6 +102,10 @@ def figure_text(numbers, row):
 def source_text(row, records):
     if row["figure"].startswith("model."):
         return "model"
+    if row["figure"].startswith("logic."):
+        return "RTL with the model"
+    if row["figure"].startswith("flow."):
+        return "routed logic"
     kinds = sorted({record[3] for record in records})
     return ", ".join(kinds) if kinds else ""
 
@@ -111,12 +117,14 @@ def results_table(corners, rows, values):
     for row in rows:
         records = values.get(row["name"], [])
         by_corner = {corner: [] for corner in corners}
+        places = {corner: [] for corner in corners}
         for where, value, _, _ in records:
             corner = corner_of(where, corners)
             if corner is None:
                 raise DatasheetError(f"row {row['name']}: place {where!r} is no corner of the configuration")
             by_corner[corner].append(value)
-        cells = [figure_text(by_corner[corner], row) for corner in corners]
+            places[corner].append(where)
+        cells = [figure_text(by_corner[corner], row, places[corner]) for corner in corners]
         if not records:
             cells = ["not measured"] + [""] * (len(corners) - 1)
         about = row.get("about", row["name"]).split(":")[0]
@@ -168,11 +176,11 @@ def plot_loops(spec, corners, values, out, plt):
             if crossing.size:
                 at = crossing[-1]
                 axes[1, index].plot(frequency[at], data[at, 2 * index + 1], "o", color=line.get_color(), markersize=4)
-            axes[0, index].set_title(title, fontsize=9)
+            axes[0, index].set_title(title, fontsize=8)
     for index, (row, _) in enumerate(rows):
         margins = {corner_of(where, corners): value for where, value, _, _ in values.get(row, [])}
         if margins:
-            axes[0, index].set_title(f"{names[index][1]}, margin {min(margins.values()):.1f} deg or more", fontsize=9)
+            axes[0, index].set_title(f"{names[index][1]}\nmargin {min(margins.values()):.1f} deg or more", fontsize=8)
         axes[0, index].axhline(0, color="grey", linewidth=0.5)
         for level in (-180, 180):
             axes[1, index].axhline(level, color="grey", linewidth=0.5)
@@ -286,7 +294,8 @@ def plot_corners(corners, values, out, plt):
         if not records:
             raise DatasheetError(f"no figure of row {row}")
         shown = [corner for corner in corners if corner in records]
-        axis.plot(shown, [records[corner] for corner in shown], "o-")
+        axis.plot(shown, [records[corner] for corner in shown], "o-",
+                  label="integrator, comparator and logic alone" if row == "cal_tau_corners" else "gain bench")
         for limit in limits:
             axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
         axis.set_ylabel(label)
@@ -294,7 +303,8 @@ def plot_corners(corners, values, out, plt):
     if tau:
         shown = [corner for corner in corners if corner in tau]
         right.plot(shown, [tau[corner] for corner in shown], "s--", label="whole circuit")
-        right.legend(["integrator, comparator and logic alone", "limit", "", "whole circuit"], fontsize=7)
+    right.legend(fontsize=7)
+    left.set_title("limits dashed", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "corners.png", dpi=80)
     plt.close(figure)

@@ -19,13 +19,19 @@ def test_table_places_each_figure_under_its_corner(tmp_path):
     values = datasheet.read_values(write_values(tmp_path / "values.csv", [
         "gain,ss_cold,17.5,dB,extracted",
         "gain,tt,17.9,dB,extracted",
-        'offset,"tt, 3sigma of 3 samples",10,uV,extracted',
-        'offset,"tt, 3sigma of 3 samples",20,uV,extracted',
-        'offset,"tt, 3sigma of 3 samples",30,uV,extracted']))
+        'offset,"tt, 3sigma of 30 samples",58.4,uV,extracted',
+        'offset,"tt, 3sigma of 30 samples",-49.8,uV,extracted']))
     table = datasheet.results_table(CORNERS, rows, values).splitlines()
     assert table[2] == "| gain: chopped gain | 17.73 to 18.13 dB | 17.9 |  |  | 17.5 | extracted |"
-    # mean 20, sample sigma 10
-    assert "| offset: offset | +-100 uV | -10 to 50 (3 sigma, 3 seeds) |" in table[3]
+    # signoff gives the bounds of the statistic, not the samples
+    assert "| offset: offset | +-100 uV | -49.8 to 58.4 (3 sigma of 30 seeds) |" in table[3]
+
+
+def test_a_statistic_without_its_two_bounds_fails(tmp_path):
+    rows = [{"name": "offset", "figure": "offset.residual_uv", "samples": 30, "statistic": "3sigma", "about": "offset"}]
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", ['offset,"tt, 3sigma of 30 samples",58.4,uV,x']))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.results_table(CORNERS, rows, values)
 
 
 def test_table_marks_a_row_without_figures(tmp_path):

@@ -34,6 +34,45 @@ simulations at the same corner. Noise is an estimate from .noise in each chopper
 ngspice has no periodic noise analysis. doc/datasheet.md gives the same table with the curves.
 
 <!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
+
+Figures from the spec check of one run of `.ci/run` on a clean clone of commit c83b8b1 with an empty HOME (`signoff run signoff/inucap.toml`, signoff 1.6c, 21 December 2026), written into this table by `python3 -m inucap.datasheet`. The source column is signoff's: "schematic" benches run the drawn array's extracted netlist wherever they hold cdac_array (every bench of the stage) and the schematics of the other cells.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | source |
+|---|---|---|---|---|---|---|
+| noise: in-band noise, 20 Hz to 20 kHz, referred to the DAC differential input; estimate from .noise in each chopper phase | at most 4 uVrms | 2.604 | 2.927 | 2.377 | 2.37 | schematic |
+| gain: chopped CCCA gain after blanking, DC input averaged over eight chopper periods | 17.73 to 18.13 dB | 17.91 | 17.92 | 17.89 | 17.92 | schematic |
+| offset: residual offset of the whole stage after chopping, integrator included, referred to the DAC differential input, under mismatch | +-100 uV | -49.77 to 58.44 (3 sigma of 30 seeds) |  |  |  | schematic |
+| pm_ccca: phase margin of the CCCA differential loop, broken at the amplifier output, chopper in one phase | at least 55 deg | 64.23 | 69.05 | 60.11 | 68.4 | schematic |
+| pm_integrator: phase margin of the integrator differential loop, broken at the amplifier output | at least 55 deg | 69.15 | 74.83 | 62.44 | 76.74 | schematic |
+| pm_ccca_cm: phase margin of the CCCA common-mode feedback loop | at least 55 deg | 67.06 | 68.9 | 63.8 | 69.66 | schematic |
+| pm_integrator_cm: phase margin of the integrator common-mode feedback loop | at least 55 deg | 64.64 | 59.9 | 63.94 | 62.9 | schematic |
+| startup: from the end of the supply ramp until both amplifiers' output common modes lie within 20 mV of the 0.9 V reference and both summing nodes within 0.1 V of it | at most 5 us | 0.66 | 0.789 | 0.7377 | 1.354 | schematic |
+| cal_time: whole circuit on transistors | at most 20 us | 13.23 | 13.23 | 13.23 | 13.23 | schematic |
+| tau: whole circuit on transistors | +-6 % | -1.532 | -2.754 | 2.26 | -2.248 | schematic |
+| loop_gain: whole circuit on transistors, closed loop | +-0.2 dB | -0.006949 | -0.006287 | -0.01075 | -0.005722 | schematic |
+| power: every supply and bias pin of the IP in normal operation, from a transient | at most 3 mW | 1.357 |  |  |  | schematic |
+| tone: whole circuit on transistors, closed loop, -1 dBFS at 20 kHz | +-0.2 dB | -0.02493 |  |  |  | schematic |
+| model_snr: real-number model, closed loop, -1 dBFS tone near 1 kHz, in-band SNR from a coherent record | at least 100 dB | 106.1 | 106.2 | 106 | 106.4 | model |
+| model_agreement: chopped gain of the model minus that of the transistors at the same corner | +-0.1 dB | -0.0363 | -0.0641 | -0.0108 | -0.051 | model |
+| model_thd (stretch): real-number model with the unit capacitor mismatch measured on the bench | at most -80 dBc | -85.26 | -86 | -84.65 | -85.72 | model |
+| logic_bench: self-checking bench around the model | at most 0 | 0 |  |  |  | RTL with the model |
+| logic_reset: outputs unknown after reset | at most 0 | 0 |  |  |  | RTL with the model |
+| flow_setup: worst setup slack of the routed logic over its slow and fast corners | at least 0 ns | 1.467 |  |  |  | routed logic |
+| flow_hold: worst hold slack of the routed logic over its slow and fast corners | at least 0 ns | 0.0738 |  |  |  | routed logic |
+| flow_violations: routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  | routed logic |
+| cal_tau: integrator, comparator and logic alone | +-6 % | -1.539 to 3.579 (30 seeds) |  |  |  | schematic |
+| cal_tau_corners: integrator, comparator and logic alone | +-6 % | -1.367 | -2.661 | 2.339 | -2.171 | schematic |
+| cmp_trip: trip point of the calibration decision in vint_p - vint_n, with the integrator in hold and the divider's taps, as a share of the threshold | +-0.8 % | 0.0008189 | -0.001054 | 0.002326 | -0.001691 | schematic |
+| cmp_trip_mismatch: trip point of the calibration decision under mismatch, as a share of the threshold | +-0.8 % | -0.3038 to 0.3326 (3 sigma of 30 seeds) |  |  |  | schematic |
+| bank_floor: time constant through R_in at bank code 1 | at most 2 us | 1.479 | 1.941 | 1.099 | 1.832 | schematic |
+| bank_ceiling: time constant through R_in at bank code 14 | at least 2 us | 2.748 | 3.606 | 2.041 | 3.406 | schematic |
+| va_dc_135: unchopped part of V_A at code 135, the mean of va_p - va_n over eight chopper periods, against half of the 0.1 Vpp that the swing budget gives the CCCA offset | +-50 mV | 0.0463 | -0.07176 | -0.433 | 0.08692 | schematic |
+| va_dc_120: unchopped part of V_A at code 120, as va_dc_135 | +-50 mV | -0.04774 | 0.06212 | 0.001859 | -0.02198 | schematic |
+| startup_reset: amplifiers and array without the class-D loop | at most 5 us | 0.6705 | 0.8101 | 0.598 | 1.364 | schematic |
+| startup_reset_mismatch: startup_reset under the kit's mismatch, every sample | at most 5 us | 0.575 to 0.9617 (30 seeds) |  |  |  | schematic |
+| whole_speaker_cm: whole testbench | at most 50 mV | 4.428 | 4.115 | 3.429 | 5.037 | schematic |
+| whole_summing_nodes: whole testbench | at most 100 mV | 21.28 | 19.67 | 22.58 | 27.07 | schematic |
+
 <!-- end of results table -->
 
 The offset row, power and the tone run at tt alone, as the specification sets them, and the mismatch
@@ -77,11 +116,11 @@ from the faults check of the CI run above, except where the row says otherwise.
 | feedback_36_units: C_F of 36 units in the schematic and the layout | the gain row, 16.87 to 16.91 dB |
 | integrator_bias_open: the integrator's bias pin on a misspelled net | the start-up row without the loop, 14.15 us at every corner; the whole bench's start-up row reads 10.34 us at every corner with it (`signoff sim` of the patched copy, outside CI: 17 minutes a corner) |
 | trim_inputs_swapped: the inputs of the CCCA's slow common-mode OTA swapped | the start-up row without the loop, 14.15 us |
-| threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at the corners, up to 86.9 % |
+| threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at three of the four corners, up to 86.9 % (5.97 % at the fourth) |
 | comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
 | blank_two_mclk: a blank of two MCLK periods in the gain bench | not caught: -0.14 dB stays inside the gain row's window (listed in signoff/pending) |
-| pseudo_resistor_gates_low: the gates of the CCCA's four pseudo-resistors on avss | the model's agreement row, FAULT_AGREEMENT |
-| dac_after_chop: the DAC loaded one MCLK after chop in the RTL | the logic's bench, FAULT_LOGIC |
+| pseudo_resistor_gates_low: the gates of the CCCA's four pseudo-resistors on avss | the model's agreement row, -2.78 to +2.27 dB at the four corners |
+| dac_after_chop: the DAC loaded one MCLK after chop in the RTL | the logic's bench, 8496 failed checks |
 
 ## How it works
 
@@ -165,22 +204,20 @@ with the parameters of a model bench run at tt (`make model-params`).
 
 ## Continuous integration
 
-`.ci/run` checks for the tools, builds the netlists, the logic, the code tables and the array from
-source, runs `make test`, signs off every configuration in signoff/ with `signoff run`, and prints
-signoff/pending. It takes far longer than the 30 minutes that the specification aims at, because
-every bench runs on the extracted array. The run of commit d251cb3 that gave the tables above took
-78 minutes on 8 cores and exited 0: SIGNOFF PASS for cdac_array, SIGNOFF OPEN for inucap with only
-the rows and the fault of signoff/pending open. Two earlier runs failed on signoff's 60 minutes for a
-fault, while the planted open integrator bias ran the whole testbench (17 minutes a corner even when
-the testbench ends at its start-up window); that fault is now judged on the start-up row without the
-loop, about a minute a corner (doc/design_notes.rst).
+`.ci/run` checks for the tools, builds the netlists, the synthesized logic, the d_cosim images, the
+code tables and the array from source, runs `make test`, signs off every configuration in signoff/
+with `signoff run`, draws the datasheet's curves from that run into build/datasheet, and prints
+signoff/pending. The run of commit c83b8b1 on a clean clone with an empty HOME, whose figures the
+tables above give, took 81 minutes on 8 cores and exited 0: SIGNOFF PASS for cdac_array, and SIGNOFF
+OPEN for inucap with every row of the specification and of the project met (32 of 32) and 7 of its
+8 planted faults caught, the eighth being the listed miss blank_two_mclk. That is far longer than the
+30 minutes that the specification aims at, because every bench of the stage runs on the extracted
+array at four corners.
 
-| phase | wall time (run of d251cb3) | where it goes (core-minutes, from the run of 4121686) |
+| phase | wall time (run of c83b8b1) | where it goes |
 |---|---|---|
-| build and `make test` | 1 min | netlists, logic, code tables, array, 99 tests |
-| signoff/cdac_array.toml | 1 min | DRC, LVS, extraction, array bench, two faults |
-| spec of signoff/inucap.toml | 53 min | offset 30 seeds of two transients (116), whole at four corners (79, up to 21 a run), start-up 34 runs (46), calibration 34 runs (37), tone (31, one run), gain (23), comparator 34 runs (21), stability (18), noise (12) |
-| faults of signoff/inucap.toml | 24 min | six patched copies side by side; the two gain faults run the gain bench at four corners (about 24 core-minutes each) |
+| build, `make test`, signoff/cdac_array.toml and the curves | 3 min together | netlists, logic, code tables, array; 171 tests passed and 2 listed misses in 64 s; DRC, LVS, extraction, array bench and two faults of the array |
+| spec of signoff/inucap.toml | 52 min (3115 s) | offset (30 seeds of two transients), whole at four corners, start-up and calibration with 30 seeds, the single tone run, the model bench at four corners, gain, comparator, stability, noise, the flow and the logic's bench |
+| faults of signoff/inucap.toml | 26 min (1564 s) | eight patched copies side by side; the two gain faults and the model fault run their benches at four corners |
 
-The project's CI took 118 minutes for the previous submission, on the machine that runs it, and
-failed on the fault time-out above.
+The previous submission's CI took 75 minutes on the machine that runs it.

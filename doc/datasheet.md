@@ -99,6 +99,45 @@ loads). Noise is an estimate from .noise in each chopper phase, because ngspice 
 noise analysis.
 
 <!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
+
+Figures from the spec check of one run of `.ci/run` on a clean clone of commit c83b8b1 with an empty HOME (`signoff run signoff/inucap.toml`, signoff 1.6c, 21 December 2026), written into this table by `python3 -m inucap.datasheet`. The source column is signoff's: "schematic" benches run the drawn array's extracted netlist wherever they hold cdac_array (every bench of the stage) and the schematics of the other cells.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | source |
+|---|---|---|---|---|---|---|
+| noise: in-band noise, 20 Hz to 20 kHz, referred to the DAC differential input; estimate from .noise in each chopper phase | at most 4 uVrms | 2.604 | 2.927 | 2.377 | 2.37 | schematic |
+| gain: chopped CCCA gain after blanking, DC input averaged over eight chopper periods | 17.73 to 18.13 dB | 17.91 | 17.92 | 17.89 | 17.92 | schematic |
+| offset: residual offset of the whole stage after chopping, integrator included, referred to the DAC differential input, under mismatch | +-100 uV | -49.77 to 58.44 (3 sigma of 30 seeds) |  |  |  | schematic |
+| pm_ccca: phase margin of the CCCA differential loop, broken at the amplifier output, chopper in one phase | at least 55 deg | 64.23 | 69.05 | 60.11 | 68.4 | schematic |
+| pm_integrator: phase margin of the integrator differential loop, broken at the amplifier output | at least 55 deg | 69.15 | 74.83 | 62.44 | 76.74 | schematic |
+| pm_ccca_cm: phase margin of the CCCA common-mode feedback loop | at least 55 deg | 67.06 | 68.9 | 63.8 | 69.66 | schematic |
+| pm_integrator_cm: phase margin of the integrator common-mode feedback loop | at least 55 deg | 64.64 | 59.9 | 63.94 | 62.9 | schematic |
+| startup: from the end of the supply ramp until both amplifiers' output common modes lie within 20 mV of the 0.9 V reference and both summing nodes within 0.1 V of it | at most 5 us | 0.66 | 0.789 | 0.7377 | 1.354 | schematic |
+| cal_time: whole circuit on transistors | at most 20 us | 13.23 | 13.23 | 13.23 | 13.23 | schematic |
+| tau: whole circuit on transistors | +-6 % | -1.532 | -2.754 | 2.26 | -2.248 | schematic |
+| loop_gain: whole circuit on transistors, closed loop | +-0.2 dB | -0.006949 | -0.006287 | -0.01075 | -0.005722 | schematic |
+| power: every supply and bias pin of the IP in normal operation, from a transient | at most 3 mW | 1.357 |  |  |  | schematic |
+| tone: whole circuit on transistors, closed loop, -1 dBFS at 20 kHz | +-0.2 dB | -0.02493 |  |  |  | schematic |
+| model_snr: real-number model, closed loop, -1 dBFS tone near 1 kHz, in-band SNR from a coherent record | at least 100 dB | 106.1 | 106.2 | 106 | 106.4 | model |
+| model_agreement: chopped gain of the model minus that of the transistors at the same corner | +-0.1 dB | -0.0363 | -0.0641 | -0.0108 | -0.051 | model |
+| model_thd (stretch): real-number model with the unit capacitor mismatch measured on the bench | at most -80 dBc | -85.26 | -86 | -84.65 | -85.72 | model |
+| logic_bench: self-checking bench around the model | at most 0 | 0 |  |  |  | RTL with the model |
+| logic_reset: outputs unknown after reset | at most 0 | 0 |  |  |  | RTL with the model |
+| flow_setup: worst setup slack of the routed logic over its slow and fast corners | at least 0 ns | 1.467 |  |  |  | routed logic |
+| flow_hold: worst hold slack of the routed logic over its slow and fast corners | at least 0 ns | 0.0738 |  |  |  | routed logic |
+| flow_violations: routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  | routed logic |
+| cal_tau: integrator, comparator and logic alone | +-6 % | -1.539 to 3.579 (30 seeds) |  |  |  | schematic |
+| cal_tau_corners: integrator, comparator and logic alone | +-6 % | -1.367 | -2.661 | 2.339 | -2.171 | schematic |
+| cmp_trip: trip point of the calibration decision in vint_p - vint_n, with the integrator in hold and the divider's taps, as a share of the threshold | +-0.8 % | 0.0008189 | -0.001054 | 0.002326 | -0.001691 | schematic |
+| cmp_trip_mismatch: trip point of the calibration decision under mismatch, as a share of the threshold | +-0.8 % | -0.3038 to 0.3326 (3 sigma of 30 seeds) |  |  |  | schematic |
+| bank_floor: time constant through R_in at bank code 1 | at most 2 us | 1.479 | 1.941 | 1.099 | 1.832 | schematic |
+| bank_ceiling: time constant through R_in at bank code 14 | at least 2 us | 2.748 | 3.606 | 2.041 | 3.406 | schematic |
+| va_dc_135: unchopped part of V_A at code 135, the mean of va_p - va_n over eight chopper periods, against half of the 0.1 Vpp that the swing budget gives the CCCA offset | +-50 mV | 0.0463 | -0.07176 | -0.433 | 0.08692 | schematic |
+| va_dc_120: unchopped part of V_A at code 120, as va_dc_135 | +-50 mV | -0.04774 | 0.06212 | 0.001859 | -0.02198 | schematic |
+| startup_reset: amplifiers and array without the class-D loop | at most 5 us | 0.6705 | 0.8101 | 0.598 | 1.364 | schematic |
+| startup_reset_mismatch: startup_reset under the kit's mismatch, every sample | at most 5 us | 0.575 to 0.9617 (30 seeds) |  |  |  | schematic |
+| whole_speaker_cm: whole testbench | at most 50 mV | 4.428 | 4.115 | 3.429 | 5.037 | schematic |
+| whole_summing_nodes: whole testbench | at most 100 mV | 21.28 | 19.67 | 22.58 | 27.07 | schematic |
+
 <!-- end of results table -->
 
 ## Logic
@@ -151,8 +190,8 @@ long records below.
 - Clipping. V_A carries the DAC's image at the chopping frequency, whose size grows with the tone's
   frequency, plus the shaped quantization noise and the CCCA's chopped offset. The swing budget of
   the design review puts the onset of clipping at full scale near 18 kHz. At -1 dBFS and 19.95 kHz
-  the tone testbench stays within 0.2 dB of the capacitor ratio at tt on transistors with V_A
-  peaking at 1.51 V, and the model gives -0.022 dB at 19.96 kHz. A full-scale tone above about
+  the tone testbench reads -0.025 dB against the capacitor ratio at tt on transistors, with V_A
+  peaking at 1.53 V (run named above the table), and the model gives -0.022 dB at 19.96 kHz. A full-scale tone above about
   18 kHz must be expected to clip V_A.
 - Overload recovery. In the model's closed-loop record at tt (model bench, run of 9d35024) the speaker
   rests at 0 V while the calibration runs and the code already asks for the tone, so V_A sits at its
@@ -160,7 +199,7 @@ long records below.
   Once the loop follows, V_A stays within 0.31 V from frame 60 on. No other overload was simulated.
 - Time constant. The bank rounds to the nearest of 16 codes, and half a step at code 1 with R and C
   high is 3.2 % of 2.00 us. With the decision, the divider and the calibration path the worst case is
-  4.5 % by linear sum (cells/integrator.md). The whole and calibration testbenches give -2.76 to
+  4.5 % by linear sum (cells/integrator.md). The whole and calibration testbenches give -2.75 to
   +2.34 % over the corners and -1.54 to +3.58 % over 30 seeds at tt (table above).
 - The speaker's common mode must stay within 0.1 V of its value at reset, because only
   pseudo-resistors hold the summing nodes.
