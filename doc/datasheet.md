@@ -93,10 +93,11 @@ of milliseconds, so the speaker's common mode must stay within 0.1 V of its valu
 Every row is judged at the four corners of the limits (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and
 C high; ff_cold: 1.89 V, -20 C, R and C low; ss_cold: 1.71 V, -20 C, R and C high) unless its
 corners say otherwise. The source column says whether a figure comes from the real-number model, the
-schematic, or the netlist extracted from the drawn array (the CDAC array is always the extracted
-netlist where the row's source says "extracted"; the other cells are schematics with estimated wire
-loads). Noise is an estimate from .noise in each chopper phase, because ngspice has no periodic
-noise analysis.
+logic, or transistors. Every transistor bench that holds cdac_array runs the netlist extracted from
+its drawn layout (capacitance only), and the other cells are schematics with estimated wire loads,
+which signoff calls "schematic". Noise is an estimate from .noise in each chopper phase, because
+ngspice has no periodic noise analysis. The logic's power is not in the power row (see the known
+limits).
 
 <!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
 
@@ -205,6 +206,9 @@ long records below.
   pseudo-resistors hold the summing nodes.
 - The testbench's class-D loop overshoots a small step by 63 to 115 % over the LC's spread, so the
   closed-loop step and tone figures are taken after the loop has settled.
+- Power. The power row counts every supply and bias pin of the analog blocks and of the buffers that
+  the logic drives, but not the logic itself, whose synthesized netlist at transistor level did not
+  finish in a testbench of CI length.
 
 ## Curves
 
