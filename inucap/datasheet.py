@@ -12,7 +12,6 @@ import numpy as np
 
 from inucap import measure, noise
 
-FEEDBACK_TO_DAC = 128 / 255
 TABLE_START = "<!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->"
 TABLE_END = "<!-- end of results table -->"
 
@@ -83,12 +82,13 @@ def limit_text(row):
     return "none"
 
 
-def figure_text(numbers, row, places=()):
-    """A corner's figures as text; a row with a statistic gets signoff's bounds, mean -+ the statistic."""
-    if not numbers:
+def figure_text(records, row):
+    """A corner's (place, figure) pairs as text; a row with a statistic gets signoff's bounds, mean -+ the statistic."""
+    if not records:
         return ""
+    numbers = [value for _, value in records]
     if row.get("samples"):
-        counts = {match[1] for place in places if (match := re.search(r"of (\d+) samples", place))}
+        counts = {match[1] for place, _ in records if (match := re.search(r"of (\d+) samples", place))}
         if row.get("statistic"):
             if len(numbers) != 2 or len(counts) != 1:
                 raise DatasheetError(f"row {row['name']}: expected the two bounds of its statistic")
@@ -117,14 +117,12 @@ def results_table(corners, rows, values):
     for row in rows:
         records = values.get(row["name"], [])
         by_corner = {corner: [] for corner in corners}
-        places = {corner: [] for corner in corners}
         for where, value, _, _ in records:
             corner = corner_of(where, corners)
             if corner is None:
                 raise DatasheetError(f"row {row['name']}: place {where!r} is no corner of the configuration")
-            by_corner[corner].append(value)
-            places[corner].append(where)
-        cells = [figure_text(by_corner[corner], row, places[corner]) for corner in corners]
+            by_corner[corner].append((where, value))
+        cells = [figure_text(by_corner[corner], row) for corner in corners]
         if not records:
             cells = ["not measured"] + [""] * (len(corners) - 1)
         about = row.get("about", row["name"]).split(":")[0]
@@ -193,19 +191,6 @@ def plot_loops(spec, corners, values, out, plt):
     plt.close(figure)
 
 
-def harmonic_density(path):
-    """Frequencies and input-referred density (V^2/Hz) of the noise bench's run at the chopper harmonics."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or "inoise_spectrum" not in lines[0]:
-        raise DatasheetError(f"{path}: no inoise_spectrum column")
-    column = lines[0].index("inoise_spectrum")
-    try:
-        table = np.array([[float(row[0]), float(row[column])] for row in lines[1:]])
-    except (ValueError, IndexError):
-        raise DatasheetError(f"{path}: unreadable row") from None
-    return table[:, 0], table[:, 1]
-
-
 def noise_contributions(log_text):
     """(owner, device, uVrms) of the noise bench's listing, largest first."""
     found = []
@@ -266,7 +251,7 @@ def plot_noise(spec, corners, out, plt):
         phases = [ip_density(read_table(folder / f"density{phase}.txt"), (folder / f"harmonics{phase}.txt").read_text())
                   for phase in (0, 1)]
         frequency = phases[0][0]
-        density = np.sqrt((phases[0][1] + phases[1][1]) / 2) * FEEDBACK_TO_DAC
+        density = np.sqrt((phases[0][1] + phases[1][1]) / 2) * noise.FEEDBACK_TO_DAC
         left.semilogx(frequency, density * 1e9, label=corner)
     left.set_xlabel("frequency (Hz)")
     left.set_ylabel("nV/sqrt(Hz) at the DAC input")
