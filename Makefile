@@ -4,7 +4,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON := python3
 CORNER := tt
 
-.PHONY: all netlists rtl codes logic layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches model-params model-linearity model-spectrum model-cal-spread clean
+.PHONY: all netlists rtl codes logic layout plot test whole signoff startup-offset crossed characterise comparator-mismatch cal-seeds cal-sweep switches pseudo-resistor model-params model-linearity model-spectrum model-cal-spread clean
 
 all: netlists rtl codes logic layout
 
@@ -101,6 +101,20 @@ switches:
 	mkdir -p $(BUILD)/bench
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice ss\n' "$$PDK_ROOT" > $(BUILD)/bench/ss_header.spice
 	cd benches && ngspice -b switch.sp | grep -E '^r_|rror'
+
+# the pseudo-resistor pair against the junction leakage of a summing node, at 85 C and at tt, 27 C
+PSEUDO_CASES := ss,85 tt,85 ff,85 tt,27
+
+pseudo-resistor:
+	mkdir -p $(BUILD)/bench
+	for case in $(PSEUDO_CASES); do \
+		printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n' "$$PDK_ROOT" $${case%,*} $${case#*,} \
+			> $(BUILD)/bench/pseudo_header.spice; \
+		echo "$${case%,*}, $${case#*,} C:"; \
+		out=$$(cd $(BUILD)/bench && ngspice -b $(abspath benches/pseudo_resistor.sp) 2>&1); \
+		echo "$$out" | grep -E '^(pair|long|leakage|margin)|rror'; \
+		echo "$$out" | grep -q '^margin' || exit 1; \
+	done
 
 # long records of the real-number model, with the parameters of one model bench run at tt
 MODEL_RUN := $(BUILD)/signoff/model-params

@@ -239,25 +239,25 @@ C {devices/lab_pin.sym} 1560 1170 2 0 {name=lCDCt lab=cascode_bias}
 C {devices/lab_pin.sym} 1560 1230 2 0 {name=lCDCb lab=avss}
 T {0.45 pF} 1500 1250 0 0 0.2 0.2 {}
 T {pseudo-resistors} -60 1410 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MRP1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MRP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 2 0 {name=lMRP1d lab=pseudo_p}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=lMRP1g lab=pseudo_p}
 C {devices/lab_pin.sym} 20 1470 2 0 {name=lMRP1s lab=va_n}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=lMRP1b lab=pseudo_p}
-T {across C_F(P), 2e12 Ohm at tt} -60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1500 0 0 {name=MRP2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {across C_F(P), short for leakage, 3e10 Ohm at tt} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1500 0 0 {name=MRP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1530 2 0 {name=lMRP2d lab=pseudo_p}
 C {devices/lab_pin.sym} 240 1500 0 0 {name=lMRP2g lab=pseudo_p}
 C {devices/lab_pin.sym} 280 1470 2 0 {name=lMRP2s lab=sum_p}
 C {devices/lab_pin.sym} 280 1500 2 0 {name=lMRP2b lab=pseudo_p}
 T {back to back with MRP1} 200 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1500 0 0 {name=MRN1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1500 0 0 {name=MRN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1530 2 0 {name=lMRN1d lab=pseudo_n}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=lMRN1g lab=pseudo_n}
 C {devices/lab_pin.sym} 540 1470 2 0 {name=lMRN1s lab=va_p}
 C {devices/lab_pin.sym} 540 1500 2 0 {name=lMRN1b lab=pseudo_n}
 T {across C_F(N)} 460 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1500 0 0 {name=MRN2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1500 0 0 {name=MRN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1530 2 0 {name=lMRN2d lab=pseudo_n}
 C {devices/lab_pin.sym} 760 1500 0 0 {name=lMRN2g lab=pseudo_n}
 C {devices/lab_pin.sym} 800 1470 2 0 {name=lMRN2s lab=sum_n}

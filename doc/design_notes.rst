@@ -651,3 +651,63 @@ reset. It did not end within the 20 minutes given to it, with a print step of 0.
 2 ns, and a copy cut to its first frame was still far too slow for CI. The cause of the small steps
 was not traced, and that testbench is not in the project. The logic's power stays open in
 signoff/pending.
+
+Summing nodes after reset at 85 C
+---------------------------------
+
+A static run of the whole core after reset, with the logic's outputs held and the speaker at its
+operating point for 600 s (benches/hold.sp, `signoff sim signoff/inucap.toml hold`), found the CCCA in
+its state with the input pair off within seconds at 85 C. With pseudo-resistors of 0.42/1 um the
+summing nodes ended 709 to 720 mV below the tap and V_A's common mode 847 to 942 mV below it, at
+ss_hot and with the tt and ff corners at 85 C. No earlier bench could see it, because every other
+transient ends within about 100 us of reset, and the stability and noise benches tie each summing
+node to vcm through 1 GOhm.
+
+After reset only the pseudo-resistors set the DC level of the summing nodes. The n+ junctions on each
+summing node, the drain of MRSP (nfet_g5v0d10v5, 4/0.5 um) and the source of MRFP, leak 0.64 pA into
+the substrate at 85 C, and a pair of 0.42/1 um saturates at 0.27 pA, so the nodes sink until the
+input pair turns off. The pair is now 0.15 um long. Its channel then carries far more than the
+junctions leak, and at room temperature it is still about 30 GOhm (`make pseudo-resistor`, plain
+ngspice on the kit's models, no cell around the devices):
+
+============ ============ ============ ============ ================== ===============
+case         pair, 16 mV  pair, 0.3 V  pair, 0.6 V  1 um pair, 0.3 V   leakage at 0.9 V
+============ ============ ============ ============ ================== ===============
+ss, 85 C     3.99 pA      20.5 pA      25.9 pA      0.27 pA            0.64 pA
+tt, 85 C     23.4 pA      127 pA       171 pA       0.28 pA            0.64 pA
+ff, 85 C     112 pA       642 pA       910 pA       0.28 pA            0.64 pA
+tt, 27 C     0.51 pA      2.55 pA      3.67 pA      0.0006 pA          0.0005 pA
+============ ============ ============ ============ ================== ===============
+
+At ss and 85 C the pair carries 32 times the leakage at 0.3 V and presents 4.0 GOhm at 16 mV, which
+with C_F of 1.7 pF is a time constant of about 7 ms. Its current saturates, so even at ff and 85 C
+a V_A step of 0.6 V drives at most 0.91 nA through it, 1.2 fC in a chopper half-period against the
+2 pC that C_F holds at that swing. The MRSP and MRFP junctions were left as they are, because the
+width of MRSP sets the reset-state gain and the start-up.
+
+With the short pair the hold testbench keeps both summing nodes within 2.1 to 9.2 mV of the tap and
+both output common modes within 1.7 to 4.1 mV over the four corners and with the tt and ff corners
+at 85 C (`signoff sim signoff/inucap.toml hold --corner tt,ss_hot,ff_cold,ss_cold` and `--corner
+tt,ff_cold --at temp=85`). Ten seeds of the kit's mismatch at ss_hot (`--samples 10`) kept the
+summing nodes within 1.6 to 4.1 mV, the common modes within 9.3 mV and V_A's differential DC between
+-2.0 and +3.4 mV at the end of the run. The slowest corner is ss_cold, where the pair is weakest and
+the summing nodes still move 0.75 mV in the last minute, at about 13 uV/s.
+
+The testbench uses gmin of 1e-18 S. With 1e-15 S the simulator's own conductance across the two
+junctions draws about 2 fA from each summing node, and at the cold corners, where the kit's real
+leakage is many orders smaller, the first cut's summing nodes drifted 2.7 to 5.6 mV in the last
+minute of the run for that reason alone.
+
+At the four sign-off corners the benches of the stage end within microseconds of reset, where the
+pair is still far slower than C_F, and with the short pair they read as before. The chopped gain
+reads 17.892 to 17.925 dB (17.89 to 17.92 dB before), the noise estimate moved by at most
+0.004 uVrms and the start-up with 5 mV at one input by under 0.01 us (`signoff sim` of gain, noise and stability at the four corners, `make
+startup-offset`, against the CI run of c83b8b1). The CCCA's differential margins rose by 0.4 to
+0.6 degrees and its common-mode margins fell by 0.4 to 1.3 degrees. The integrator's common-mode
+margin at ss_cold fell from 62.9 to 58.6 degrees for another reason: the stability testbench's
+operating point there no longer converges by source stepping but only by ngspice's transient
+fallback, as at ss_hot, and that fallback ends with the summing nodes 32 mV below the tap and
+vint_p - vint_n at -19 mV. With the short pair the fallback is taken at all four corners (at tt the
+summing nodes end 59 mV below the tap), and with pairs of 0.5 um or longer source stepping
+converges again at tt, so the pair's conduction is what defeats it. The stability testbench does not
+yet check the operating point at which it reads its margins.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of the plan against the
 specification followed (S1, S2). A review of the first circuit that closed its loop, of its
-netlists, testbenches and waveforms, gave R11 to R17. Each entry below is a failing case that held
-for the plan or that circuit, with the fix that the design carries and the bench or test that
-covers it.
+netlists, testbenches and waveforms, gave R11 to R17, and a static run of minutes after reset gave
+H1. Each entry below is a failing case that held for the plan or that circuit, with the fix that the
+design carries and the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,9 @@ covers it.
      - tests/test_loop.py (margins across the LC spread, the deck against the model; the overshoot
        case is a listed miss); tone.gain_error_db at tt, -0.024 dB with the new loop. The whole
        testbench has not yet been run to its end with it
+   * - H1
+     - At 85 C the summing nodes' junctions leak 0.64 pA, more than 0.42/1 um pseudo-resistors carry,
+       so within seconds the CCCA's input pair turns off.
+     - blocking
+     - Pseudo-resistors 0.15 um long, 20 pA at ss and 85 C.
+     - hold rows; pseudo_resistor_long
