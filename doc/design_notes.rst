@@ -685,7 +685,7 @@ a V_A step of 0.6 V drives at most 0.91 nA through it, 1.2 fC in a chopper half-
 2 pC that C_F holds at that swing. The MRSP and MRFP junctions were left as they are, because the
 width of MRSP sets the reset-state gain and the start-up.
 
-With the short pair the hold testbench keeps both summing nodes within 2.1 to 9.2 mV of the tap and
+With the short pair the hold testbench keeps both summing nodes within 2.1 to 9.1 mV of the tap and
 both output common modes within 1.7 to 4.1 mV over the four corners and with the tt and ff corners
 at 85 C (`signoff sim signoff/inucap.toml hold --corner tt,ss_hot,ff_cold,ss_cold` and `--corner
 tt,ff_cold --at temp=85`). Ten seeds of the kit's mismatch at ss_hot (`--samples 10`) kept the
@@ -709,5 +709,7 @@ operating point there no longer converges by source stepping but only by ngspice
 fallback, as at ss_hot, and that fallback ends with the summing nodes 32 mV below the tap and
 vint_p - vint_n at -19 mV. With the short pair the fallback is taken at all four corners (at tt the
 summing nodes end 59 mV below the tap), and with pairs of 0.5 um or longer source stepping
-converges again at tt, so the pair's conduction is what defeats it. The stability testbench does not
-yet check the operating point at which it reads its margins.
+converges again at tt, so the pair's conduction is what defeats it. The curves of doc/loop_gains.png
+changed below 10 kHz with it: the CCCA's differential loop gain at 10 Hz reads about 5 to 35 dB
+against 15 to 45 dB before. The stability testbench does not yet check the operating point at which
+it reads its margins.

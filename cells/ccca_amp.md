@@ -10,7 +10,7 @@ Each output is a PMOS common-source stage (MOP, MON) with an NMOS sink (MSP, MSN
 
 The reference is a res_high_po divider of 30 kOhm from avdd to avss (60 uA at tt). Its centre tap is vcm = avdd/2, so vcm is 0.855 V at 1.71 V. It is decoupled by 1.9 pF to each rail. The current is set by start-up, because the summing nodes (about 24 pF each) charge from vcm through the reset switches and must be close to it when sum_reset falls.
 
-The pseudo-resistors are pairs of pfet_01v8 (0.42/0.15 um) in series, each with gate and body on the middle node, from va_n to sum_p and from va_p to sum_n. After reset they alone set the DC level of the summing nodes, so they must carry the leakage of the n+ junctions on each summing node (the drain of MRSP and the source of MRFP), 0.64 pA at 85 C. The short channel carries 20.5 pA at 0.3 V with ss devices at 85 C, 32 times that leakage, and presents 4.0 GOhm at 16 mV, a time constant of about 7 ms with C_F. At tt and 27 C the pair presents 32 GOhm. Its current saturates, so a V_A swing of 0.6 V drives at most 0.91 nA through it (ff, 85 C), which moves C_F by less than 0.1 % of its charge in a chopper half-period. These figures come from `make pseudo-resistor`, which runs benches/pseudo_resistor.sp on the devices alone.
+The pseudo-resistors are pairs of pfet_01v8 (0.42/0.15 um) in series, each with gate and body on the middle node, from va_n to sum_p and from va_p to sum_n. After reset they alone set the DC level of the summing nodes, so they must carry the leakage of the n+ junctions on each summing node (the drain of MRSP and the source of MRFP), 0.64 pA at 85 C. The short channel carries 20.5 pA at 0.3 V with ss devices at 85 C, 32 times that leakage, and presents 4.0 GOhm at 16 mV, a time constant of about 7 ms with C_F. At tt and 27 C the pair presents 32 GOhm, 55 ms with C_F. Its current saturates, so a V_A swing of 0.6 V drives at most 0.91 nA through it (ff, 85 C), which moves C_F by less than 0.1 % of its charge in a chopper half-period. These figures come from `make pseudo-resistor`, which runs benches/pseudo_resistor.sp on the devices alone.
 
 ## Common-mode feedback
 
@@ -35,6 +35,8 @@ The logic holds both halves of the DAC at 128 units until the frame after va_res
 | low | low | normal operation |
 
 Each reset group is gated from pvdd through its own hv_level_shifter, whose outb output is not used.
+
+After reset only the pseudo-resistors hold the summing nodes. The hold testbench releases the resets as the logic does and then keeps every logic output static for 600 s, with the speaker at its operating point behind its LC filter and gmin at 1e-18 S. Both summing nodes stay within 9.1 mV of vcm and both output common modes within 4.1 mV over the four corners and with the tt and ff_cold corners at 85 C, and over the last minute the summing nodes move by at most 0.75 mV (ss_cold, where the pair is weakest). The figures come from the hold rows of the run of `.ci/run` on a clean clone of commit 4cc241d (22 December 2026). With the pseudo-resistors 1 um long the same testbench ends with the summing nodes 709 mV below vcm at ss_hot, the fault that tests/faults/pseudo_resistor_long.patch plants.
 
 ## Ports
 
@@ -78,17 +80,17 @@ Start-up runs from the end of the supply ramp until both output common modes (va
 
 | start-up case (startup bench) | start-up | largest abs(va), frame after release | va mean, four frames after |
 |---|---|---|---|
-| tt | 0.66 us | 0.40 mV | -0.66 mV |
-| ss_hot | 0.81 us | 0.40 mV | -0.45 mV |
-| ff_cold | 0.60 us | 0.40 mV | -0.69 mV |
-| ss_cold | 1.37 us | 0.38 mV | -0.73 mV |
-| tt, 30 seeds of the kit's mismatch | 0.58 to 0.97 us | 0.33 to 1.98 mV | -2.3 to +1.5 mV |
+| tt | 0.67 us | 0.41 mV | -0.43 mV |
+| ss_hot | 0.81 us | 0.43 mV | -0.20 mV |
+| ff_cold | 0.60 us | 0.51 mV | -0.48 mV |
+| ss_cold | 1.36 us | 0.40 mV | -0.56 mV |
+| tt, 30 seeds of the kit's mismatch | 0.58 to 0.96 us | 0.44 to 1.99 mV | -2.1 to +1.7 mV |
 | tt, +5 mV in series with MIP | 0.67 us | 5.0 mV | -5.3 mV |
 | tt, -5 mV in series with MIP | 0.67 us | 5.0 mV | +4.6 mV |
 | ss_cold, +5 mV in series with MIP | 1.40 us | 5.0 mV | -5.5 mV |
 | ss_cold, -5 mV in series with MIP | 1.40 us | 5.0 mV | +4.5 mV |
 
-The corner and seed rows come from the CI run of the Results above (`signoff run signoff/inucap.toml`), the offset rows from `make startup-offset` on the same day.
+The corner and seed rows come from the run of `.ci/run` on a clean clone of commit 4cc241d (`signoff run signoff/inucap.toml`, 22 December 2026), the offset rows from `make startup-offset` on the same day.
 The offset cases run with `make startup-offset`, which shifts the threshold of MIP by 5 mV, the same as a source in series with its gate. The shift needs the schematic's device names (`--schematic`).
 
 | crossed corner (`make crossed`) | chopped gain | differential margin | common-mode margin |

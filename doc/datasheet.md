@@ -75,8 +75,12 @@ tap, the CCCA's loop is closed across C_F, and both DAC halves show 128 units. A
 summing nodes are released after one frame and V_A after two, and the calibration starts. Its search
 takes four steps of two frames each, and cal_done rises 13.2 us after reset at every corner. The code
 at the pins is applied from the frame after V_A is released, and the integrator is in normal operation
-from the frame after cal_done rises. After reset only pseudo-resistors hold the summing nodes, with a time constant
-of milliseconds, so the speaker's common mode must stay within 0.1 V of its value at reset.
+from the frame after cal_done rises. After reset only the pseudo-resistors across C_F hold the summing
+nodes. With every logic output static for 600 s after reset they keep both summing nodes within
+9.1 mV of the 0.9 V tap and both output common modes within 4.1 mV, at the four corners and with the
+tt and ff_cold corners at 85 C (hold rows of the table below). They restore a disturbed summing node
+slowly, with a time constant of about 7 ms with ss devices at 85 C and 55 ms at tt and 27 C, and more
+slowly still when cold, so the speaker's common mode must stay within 0.1 V of its value at reset.
 
 | frames after rst_n rises | state |
 |---|---|
@@ -101,23 +105,23 @@ limits).
 
 <!-- results table: written by python3 -m inucap.datasheet, do not edit by hand -->
 
-Figures from the spec check of one run of `.ci/run` on a clean clone of commit c83b8b1 with an empty HOME (`signoff run signoff/inucap.toml`, signoff 1.6c, 21 December 2026), written into this table by `python3 -m inucap.datasheet`. The source column is signoff's: "schematic" benches run the drawn array's extracted netlist wherever they hold cdac_array (every bench of the stage) and the schematics of the other cells.
+Figures from the spec check of one run of `.ci/run` on a clean clone of commit 4cc241d with an empty HOME (`signoff run signoff/inucap.toml`, signoff 1.6c, 22 December 2026), written into this table by `python3 -m inucap.datasheet`. The source column is signoff's: "schematic" benches run the drawn array's extracted netlist wherever they hold cdac_array (every bench of the stage) and the schematics of the other cells. The rows ending in _85c hold the tt and ff_cold columns at 85 C.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
-| noise: in-band noise, 20 Hz to 20 kHz, referred to the DAC differential input; estimate from .noise in each chopper phase | at most 4 uVrms | 2.604 | 2.927 | 2.377 | 2.37 | schematic |
+| noise: in-band noise, 20 Hz to 20 kHz, referred to the DAC differential input; estimate from .noise in each chopper phase | at most 4 uVrms | 2.604 | 2.928 | 2.377 | 2.373 | schematic |
 | gain: chopped CCCA gain after blanking, DC input averaged over eight chopper periods | 17.73 to 18.13 dB | 17.91 | 17.92 | 17.89 | 17.92 | schematic |
-| offset: residual offset of the whole stage after chopping, integrator included, referred to the DAC differential input, under mismatch | +-100 uV | -49.77 to 58.44 (3 sigma of 30 seeds) |  |  |  | schematic |
-| pm_ccca: phase margin of the CCCA differential loop, broken at the amplifier output, chopper in one phase | at least 55 deg | 64.23 | 69.05 | 60.11 | 68.4 | schematic |
-| pm_integrator: phase margin of the integrator differential loop, broken at the amplifier output | at least 55 deg | 69.15 | 74.83 | 62.44 | 76.74 | schematic |
-| pm_ccca_cm: phase margin of the CCCA common-mode feedback loop | at least 55 deg | 67.06 | 68.9 | 63.8 | 69.66 | schematic |
-| pm_integrator_cm: phase margin of the integrator common-mode feedback loop | at least 55 deg | 64.64 | 59.9 | 63.94 | 62.9 | schematic |
+| offset: residual offset of the whole stage after chopping, integrator included, referred to the DAC differential input, under mismatch | +-100 uV | -49.78 to 58.45 (3 sigma of 30 seeds) |  |  |  | schematic |
+| pm_ccca: phase margin of the CCCA differential loop, broken at the amplifier output, chopper in one phase | at least 55 deg | 64.8 | 69.45 | 60.63 | 68.82 | schematic |
+| pm_integrator: phase margin of the integrator differential loop, broken at the amplifier output | at least 55 deg | 68.92 | 74.84 | 62.39 | 76.79 | schematic |
+| pm_ccca_cm: phase margin of the CCCA common-mode feedback loop | at least 55 deg | 66.51 | 67.63 | 63.36 | 68.9 | schematic |
+| pm_integrator_cm: phase margin of the integrator common-mode feedback loop | at least 55 deg | 64.04 | 59.77 | 63.84 | 58.57 | schematic |
 | startup: from the end of the supply ramp until both amplifiers' output common modes lie within 20 mV of the 0.9 V reference and both summing nodes within 0.1 V of it | at most 5 us | 0.66 | 0.789 | 0.7377 | 1.354 | schematic |
 | cal_time: whole circuit on transistors | at most 20 us | 13.23 | 13.23 | 13.23 | 13.23 | schematic |
-| tau: whole circuit on transistors | +-6 % | -1.532 | -2.754 | 2.26 | -2.248 | schematic |
-| loop_gain: whole circuit on transistors, closed loop | +-0.2 dB | -0.006949 | -0.006287 | -0.01075 | -0.005722 | schematic |
+| tau: whole circuit on transistors | +-6 % | -1.534 | -2.754 | 2.26 | -2.248 | schematic |
+| loop_gain: whole circuit on transistors, closed loop | +-0.2 dB | -0.007649 | -0.005989 | -0.01123 | -0.007029 | schematic |
 | power: every supply and bias pin of the IP in normal operation, from a transient | at most 3 mW | 1.357 |  |  |  | schematic |
-| tone: whole circuit on transistors, closed loop, -1 dBFS at 20 kHz | +-0.2 dB | -0.02493 |  |  |  | schematic |
+| tone: whole circuit on transistors, closed loop, -1 dBFS at 20 kHz | +-0.2 dB | -0.0249 |  |  |  | schematic |
 | model_snr: real-number model, closed loop, -1 dBFS tone near 1 kHz, in-band SNR from a coherent record | at least 100 dB | 106.1 | 106.2 | 106 | 106.4 | model |
 | model_agreement: chopped gain of the model minus that of the transistors at the same corner | +-0.1 dB | -0.0363 | -0.0641 | -0.0108 | -0.051 | model |
 | model_thd (stretch): real-number model with the unit capacitor mismatch measured on the bench | at most -80 dBc | -85.26 | -86 | -84.65 | -85.72 | model |
@@ -132,12 +136,18 @@ Figures from the spec check of one run of `.ci/run` on a clean clone of commit c
 | cmp_trip_mismatch: trip point of the calibration decision under mismatch, as a share of the threshold | +-0.8 % | -0.3038 to 0.3326 (3 sigma of 30 seeds) |  |  |  | schematic |
 | bank_floor: time constant through R_in at bank code 1 | at most 2 us | 1.479 | 1.941 | 1.099 | 1.832 | schematic |
 | bank_ceiling: time constant through R_in at bank code 14 | at least 2 us | 2.748 | 3.606 | 2.041 | 3.406 | schematic |
-| va_dc_135: unchopped part of V_A at code 135, the mean of va_p - va_n over eight chopper periods, against half of the 0.1 Vpp that the swing budget gives the CCCA offset | +-50 mV | 0.0463 | -0.07176 | -0.433 | 0.08692 | schematic |
-| va_dc_120: unchopped part of V_A at code 120, as va_dc_135 | +-50 mV | -0.04774 | 0.06212 | 0.001859 | -0.02198 | schematic |
+| va_dc_135: unchopped part of V_A at code 135, the mean of va_p - va_n over eight chopper periods, against half of the 0.1 Vpp that the swing budget gives the CCCA offset | +-50 mV | 0.003013 | -0.1323 | -0.4607 | 0.08575 | schematic |
+| va_dc_120: unchopped part of V_A at code 120, as va_dc_135 | +-50 mV | -0.004652 | 0.1225 | 0.02941 | -0.0209 | schematic |
 | startup_reset: amplifiers and array without the class-D loop | at most 5 us | 0.6705 | 0.8101 | 0.598 | 1.364 | schematic |
 | startup_reset_mismatch: startup_reset under the kit's mismatch, every sample | at most 5 us | 0.575 to 0.9617 (30 seeds) |  |  |  | schematic |
-| whole_speaker_cm: whole testbench | at most 50 mV | 4.428 | 4.115 | 3.429 | 5.037 | schematic |
-| whole_summing_nodes: whole testbench | at most 100 mV | 21.28 | 19.67 | 22.58 | 27.07 | schematic |
+| whole_speaker_cm: whole testbench | at most 50 mV | 4.389 | 4.235 | 4.847 | 4.456 | schematic |
+| whole_summing_nodes: whole testbench | at most 100 mV | 21.38 | 19.51 | 22.67 | 27.5 | schematic |
+| hold_summing_nodes: normal operation with static logic for 600 s after reset | at most 100 mV | 2.398 | 2.105 | 2.098 | 9.149 | schematic |
+| hold_common_mode: as hold_summing_nodes | at most 20 mV | 2.397 | 3.061 | 1.715 | 4.124 | schematic |
+| hold_settled: as hold_summing_nodes | at most 1 mV | 0.00234 | 0.001175 | 0.002892 | 0.7518 | schematic |
+| hold_summing_nodes_85c: hold_summing_nodes with the typical and the fast corner's devices, supply and passives at 85 C | at most 100 mV | 2.743 |  | 2.567 |  | schematic |
+| hold_common_mode_85c: hold_common_mode with the typical and the fast corner's devices, supply and passives at 85 C | at most 20 mV | 2.261 |  | 2.338 |  | schematic |
+| hold_settled_85c: hold_settled with the typical and the fast corner's devices, supply and passives at 85 C | at most 1 mV | 0.000474 |  | 6.9e-06 |  | schematic |
 
 <!-- end of results table -->
 
@@ -202,8 +212,9 @@ long records below.
   high is 3.2 % of 2.00 us. With the decision, the divider and the calibration path the worst case is
   4.5 % by linear sum (cells/integrator.md). The whole and calibration testbenches give -2.75 to
   +2.34 % over the corners and -1.54 to +3.58 % over 30 seeds at tt (table above).
-- The speaker's common mode must stay within 0.1 V of its value at reset, because only
-  pseudo-resistors hold the summing nodes.
+- The speaker's common mode must stay within 0.1 V of its value at reset, because the
+  pseudo-resistors that hold the summing nodes restore them with a time constant of about 7 ms
+  (ss, 85 C) to 55 ms (tt, 27 C), and longer when cold (cells/ccca_amp.md).
 - The testbench's class-D loop overshoots a small step by 63 to 115 % over the LC's spread, so the
   closed-loop step and tone figures are taken after the loop has settled.
 - Power. The power row counts every supply and bias pin of the analog blocks and of the buffers that
