@@ -114,7 +114,8 @@ the array row was run again on the shielded array (cells/cdac_array.md).
 ### Planted faults
 
 Each is a patch in tests/faults that signoff applies to a copy of the project. The figures come
-from the faults check of the CI run above, except where the row says otherwise.
+from the faults check of the run of `.ci/run` on a clean clone of commit 7b7cf06 (22 December 2026),
+except where the row says otherwise.
 
 | fault | caught by |
 |---|---|
@@ -125,7 +126,8 @@ from the faults check of the CI run above, except where the row says otherwise.
 | threshold_taps_crossed: the threshold taps crossed at the integrator's preset | the calibration row at three of the four corners, up to 86.9 % (5.97 % at the fourth) |
 | comparator_input_short: one input device of the comparator 0.5 um long instead of 1 um | the trip-point row, -1.06 to -1.88 % |
 | blank_two_mclk: a blank of two MCLK periods in the gain bench | not caught: -0.14 dB stays inside the gain row's window (listed in signoff/pending) |
-| pseudo_resistor_gates_low: the gates of the CCCA's four pseudo-resistors on avss | the model's agreement row, -2.78 to +2.27 dB at the four corners |
+| pseudo_resistor_gates_low: the gates of the CCCA's four pseudo-resistors on avss | the model's agreement row, -3.35 to +10.36 dB at the four corners |
+| pseudo_resistor_long: the CCCA's four pseudo-resistor devices 1 um long instead of 0.15 um | the hold row at 85 C, summing nodes 715 to 720 mV below the tap with the tt and ff_cold corners |
 | dac_after_chop: the DAC loaded one MCLK after chop in the RTL | the logic's bench, 8496 failed checks |
 
 ## How it works
@@ -216,17 +218,20 @@ with the parameters of a model bench run at tt (`make model-params`).
 `.ci/run` checks for the tools, builds the netlists, the synthesized logic, the d_cosim images, the
 code tables and the array from source, runs `make test`, signs off every configuration in signoff/
 with `signoff run`, draws the datasheet's curves from that run into build/datasheet, and prints
-signoff/pending. The run of commit c83b8b1 on a clean clone with an empty HOME, whose figures the
-tables above give, took 81 minutes on 8 cores and exited 0: SIGNOFF PASS for cdac_array, and SIGNOFF
-OPEN for inucap with every row of the specification and of the project met (32 of 32) and 7 of its
-8 planted faults caught, the eighth being the listed miss blank_two_mclk. That is far longer than the
-30 minutes that the specification aims at, because every bench of the stage runs on the extracted
-array at four corners.
+signoff/pending. The run of commit 7b7cf06 on a clean clone with an empty HOME took 32 minutes on
+8 cores and exited 0: SIGNOFF PASS for cdac_array, and SIGNOFF OPEN for inucap with every row of the
+specification and of the project met (38 of 38) and 8 of its 9 planted faults caught, the ninth
+being the listed miss blank_two_mclk. Its spec figures are those of the run of 4cc241d in the tables
+above, value for value. The spec check of signoff/inucap.toml spent 170 core-minutes and its faults
+58, against the 160 that sign-off aims at, so on a machine with 2 cores it could take up to about two
+hours.
 
-| phase | wall time (run of c83b8b1) | where it goes |
-|---|---|---|
-| build, `make test`, signoff/cdac_array.toml and the curves | 3 min together | netlists, logic, code tables, array; 171 tests passed and 2 listed misses in 64 s; DRC, LVS, extraction, array bench and two faults of the array |
-| spec of signoff/inucap.toml | 52 min (3115 s) | offset (30 seeds of two transients), whole at four corners, start-up and calibration with 30 seeds, the single tone run, the model bench at four corners, gain, comparator, stability, noise, the flow and the logic's bench |
-| faults of signoff/inucap.toml | 26 min (1564 s) | eight patched copies side by side; the two gain faults and the model fault run their benches at four corners |
+| phase | wall time (run of 7b7cf06) | core-minutes | where it goes |
+|---|---|---|---|
+| build, `make test`, signoff/cdac_array.toml | 52 s together | | netlists, logic, code tables, array; 172 tests passed and 2 listed misses in 32 s; DRC, LVS, extraction, array bench and two faults of the array |
+| spec of signoff/inucap.toml | 21 min (1284 s) | 170 | offset 45 (30 seeds of two transients), whole 36 (four corners), model 15, start-up 15 and calibration 12 (30 seeds each and the corners), tone 13, gain 9, comparator 9, stability 7, noise 5, flow 3, hold 1 (six runs), the rest under 1 |
+| faults of signoff/inucap.toml | 10 min (571 s) | 58 | nine patched copies side by side; the two gain faults and the model fault run their benches at four corners (14 to 17 each) |
+| datasheet curves | 31 s | | |
 
-The previous submission's CI took 75 minutes on the machine that runs it.
+The core-minutes are the time from each run folder's deck to its log, with eight runs sharing the
+cores, so they overstate what the same runs need alone.

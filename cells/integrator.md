@@ -100,7 +100,7 @@ The row cal_tau holds the 30 seeds at tt and cal_tau_corners the four corners, a
 
 The crossed corners were run once each outside CI, with a corner header of their own at 1.71 V. Fast transistors with R and C high at 85 C gave -1.76 % at code 1, and slow transistors with R and C low at -20 C gave +1.38 % at code 14.
 
-The stability bench (benches/stability.sp, bank code 15) gives the integrator loop 69.1 degrees of phase margin and its common-mode loop 64.6 degrees at tt (`signoff sim signoff/inucap.toml stability`, 21 December 2026).
+The stability bench (benches/stability.sp, bank code 15) gives the integrator loop 68.9 degrees of phase margin and its common-mode loop 64.0 degrees at tt (`signoff sim signoff/inucap.toml stability`, 22 December 2026), at an operating point that the bench reaches only through ngspice's transient fallback (cells/ccca_amp.md).
 
 ## Limitations
 
