@@ -701,15 +701,14 @@ minute of the run for that reason alone.
 At the four sign-off corners the benches of the stage end within microseconds of reset, where the
 pair is still far slower than C_F, and with the short pair they read as before. The chopped gain
 reads 17.892 to 17.925 dB (17.89 to 17.92 dB before), the noise estimate moved by at most
-0.004 uVrms and the start-up with 5 mV at one input by under 0.01 us (`signoff sim` of gain, noise and stability at the four corners, `make
-startup-offset`, against the CI run of c83b8b1). The CCCA's differential margins rose by 0.4 to
-0.6 degrees and its common-mode margins fell by 0.4 to 1.3 degrees. The integrator's common-mode
-margin at ss_cold fell from 62.9 to 58.6 degrees for another reason: the stability testbench's
-operating point there no longer converges by source stepping but only by ngspice's transient
-fallback, as at ss_hot, and that fallback ends with the summing nodes 32 mV below the tap and
-vint_p - vint_n at -19 mV. With the short pair the fallback is taken at all four corners (at tt the
-summing nodes end 59 mV below the tap), and with pairs of 0.5 um or longer source stepping
-converges again at tt, so the pair's conduction is what defeats it. The curves of doc/loop_gains.png
-changed below 10 kHz with it: the CCCA's differential loop gain at 10 Hz reads about 5 to 35 dB
-against 15 to 45 dB before. The stability testbench does not yet check the operating point at which
-it reads its margins.
+0.004 uVrms and the start-up with 5 mV at one input by under 0.01 us (`signoff sim` of gain, noise
+and stability at the four corners and `make startup-offset`, against the CI run of c83b8b1). The
+CCCA's differential margins rose by 0.4 to 0.6 degrees and its common-mode margins fell by 0.4 to
+1.3 degrees. The integrator's common-mode margin at ss_cold fell from 62.9 to 58.6 degrees for
+another reason. The stability testbench's operating point now converges at no corner by source
+stepping, which it did at tt and ss_cold with the 1 um pairs, but only by ngspice's transient
+fallback, and the fallback ends before the summing nodes, which only 1 GOhm ties to the tap, have
+settled. The curves of
+doc/loop_gains.png changed below 10 kHz with it: the CCCA's differential loop gain at 10 Hz reads
+about 5 to 35 dB against 15 to 45 dB before. The stability testbench does not yet check the
+operating point at which it reads its margins.

@@ -59,7 +59,7 @@ Broken at cmfb_out and cmfb_in, the common-mode loop holds both paths. Its gain 
 
 ## Results
 
-The figures below come from `signoff sim signoff/inucap.toml gain stability --samples 0` at the four sign-off corners (22 December 2026), with cdac_array extracted from its layout (capacitance only) and this cell, the integrator and the comparator as schematics with their estimated wire loads. The stability testbench reached its operating point at every corner only through ngspice's transient fallback, which left the summing nodes 32 to 59 mV below vcm, so its margins are read at a bias that the testbench does not check (doc/design_notes.rst, Summing nodes after reset at 85 C).
+The figures below come from `signoff sim signoff/inucap.toml gain stability --samples 0` at the four sign-off corners (22 December 2026), with cdac_array extracted from its layout (capacitance only) and this cell, the integrator and the comparator as schematics with their estimated wire loads. The stability testbench reached its operating point at every corner only through ngspice's transient fallback, which ends before the summing nodes have settled, so its margins are read at a bias that the testbench does not check (doc/design_notes.rst, Summing nodes after reset at 85 C).
 
 | figure | limit or target | tt | ss_hot | ff_cold | ss_cold | bench |
 |---|---|---|---|---|---|---|
