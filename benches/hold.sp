@@ -49,9 +49,9 @@ bhigh high 0 v = v(avdd_src)
 vsum sum_level 0 pwl(0 1 {t_sum} 1 {t_sum + edge} 0)
 vva va_level 0 pwl(0 1 {t_va} 1 {t_va + edge} 0)
 bsum sum_reset_src 0 v = v(high) * v(sum_level)
-bvar va_reset_src 0 v = v(high) * v(va_level)
+bva va_reset_src 0 v = v(high) * v(va_level)
 rsum sum_reset_src sum_reset 500
-rvar va_reset_src va_reset 500
+rva va_reset_src va_reset 500
 rdp7 high dac_p7 500
 rdp6 0 dac_p6 500
 rdp5 0 dac_p5 500
