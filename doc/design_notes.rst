@@ -693,6 +693,16 @@ summing nodes within 1.6 to 4.1 mV, the common modes within 9.3 mV and V_A's dif
 -2.0 and +3.4 mV at the end of the run. The slowest corner is ss_cold, where the pair is weakest and
 the summing nodes still move 0.75 mV in the last minute, at about 13 uV/s.
 
+The first cut of the testbench started the speaker's LC filter from zero. Its ring near 50 kHz
+moved the summing nodes' common mode by more than 0.3 V, and within 10 us of the end of reset the
+CCCA (then with the 1 um pairs) sat in its state with the input pair off. The filter now starts at
+its operating point, as in the whole testbench, because the stage needs the speaker's common mode
+settled before reset ends.
+
+The planted fault with the 1 um pairs was first declared on the row at the four corners, where the
+broken circuit took 215 to 402 s a run at the cold corners, 11 core-minutes in all. It is declared on
+the 85 C row, whose two runs fail within a minute each.
+
 The testbench uses gmin of 1e-18 S. With 1e-15 S the simulator's own conductance across the two
 junctions draws about 2 fA from each summing node, and at the cold corners, where the kit's real
 leakage is many orders smaller, the first cut's summing nodes drifted 2.7 to 5.6 mV in the last

@@ -114,7 +114,7 @@ the array row was run again on the shielded array (cells/cdac_array.md).
 ### Planted faults
 
 Each is a patch in tests/faults that signoff applies to a copy of the project. The figures come
-from the faults check of the run of `.ci/run` on a clean clone of commit 7b7cf06 (22 December 2026),
+from the faults check of the run of `.ci/run` in a fresh clone of commit a4d43e3 (22 December 2026),
 except where the row says otherwise.
 
 | fault | caught by |
@@ -218,20 +218,21 @@ with the parameters of a model bench run at tt (`make model-params`).
 `.ci/run` checks for the tools, builds the netlists, the synthesized logic, the d_cosim images, the
 code tables and the array from source, runs `make test`, signs off every configuration in signoff/
 with `signoff run`, draws the datasheet's curves from that run into build/datasheet, and prints
-signoff/pending. The run of commit 7b7cf06 on a clean clone with an empty HOME took 32 minutes on
+signoff/pending. The run of commit a4d43e3 in a fresh clone with an empty HOME took 29 minutes on
 8 cores and exited 0: SIGNOFF PASS for cdac_array, and SIGNOFF OPEN for inucap with every row of the
 specification and of the project met (38 of 38) and 8 of its 9 planted faults caught, the ninth
 being the listed miss blank_two_mclk. Its spec figures are those of the run of 4cc241d in the tables
-above, value for value. The spec check of signoff/inucap.toml spent 170 core-minutes and its faults
-58, against the 160 that sign-off aims at, so on a machine with 2 cores it could take up to about two
-hours.
+above, value for value. The spec check of signoff/inucap.toml spent 144 core-minutes and its faults
+64, 208 in all against the 160 that sign-off aims at. The rest goes to the three faults that rerun a
+gain or model bench at four corners (51 together), so on a machine with 2 cores sign-off could take
+up to about 105 minutes.
 
-| phase | wall time (run of 7b7cf06) | core-minutes | where it goes |
+| phase | wall time (run of a4d43e3) | core-minutes | where it goes |
 |---|---|---|---|
-| build, `make test`, signoff/cdac_array.toml | 52 s together | | netlists, logic, code tables, array; 172 tests passed and 2 listed misses in 32 s; DRC, LVS, extraction, array bench and two faults of the array |
-| spec of signoff/inucap.toml | 21 min (1284 s) | 170 | offset 45 (30 seeds of two transients), whole 36 (four corners), model 15, start-up 15 and calibration 12 (30 seeds each and the corners), tone 13, gain 9, comparator 9, stability 7, noise 5, flow 3, hold 1 (six runs), the rest under 1 |
-| faults of signoff/inucap.toml | 10 min (571 s) | 58 | nine patched copies side by side; the two gain faults and the model fault run their benches at four corners (14 to 17 each) |
-| datasheet curves | 31 s | | |
+| build, `make test`, signoff/cdac_array.toml | 52 s together | | netlists, logic, code tables, array; 172 tests passed and 2 listed misses in 36 s; DRC, LVS, extraction, array bench and two faults of the array |
+| spec of signoff/inucap.toml | 18 min (1091 s) | 144 | offset 36 (30 seeds of two transients), whole 30 (four corners), start-up 13 and calibration 12 (30 seeds each and the corners), model 13, tone 10, comparator 8, gain 7, stability 6, noise 4, flow 2, hold 1 (six runs), integrator_tau and logic under 1 |
+| faults of signoff/inucap.toml | 10 min (619 s) | 64 | nine patched copies side by side; blank_two_mclk 17, feedback_36_units 17 and pseudo_resistor_gates_low 18 rerun their benches at four corners, the other six 13 together |
+| datasheet curves | 33 s | | |
 
 The core-minutes are the time from each run folder's deck to its log, with eight runs sharing the
 cores, so they overstate what the same runs need alone.
